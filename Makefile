@@ -1,0 +1,53 @@
+# ============================================================================
+# Makefile                Hazel-Sigma simulation and sign-off targets
+# ============================================================================
+
+CONFIG  := signoff/hazel.toml
+CORNER  ?= tt
+BENCH   ?= modulator
+JOBS    ?= $(shell nproc)
+PYTHON  ?= python3
+
+.PHONY: all modulator bench test pytest signoff pending short-check overload-check clean
+
+# whole modulator at the typical corner
+all: modulator
+
+modulator:
+	signoff sim $(CONFIG) modulator --corner tt -j $(JOBS) --out build/make/modulator
+
+# one bench at one corner, e.g. make bench BENCH=settling CORNER=ss_cold
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS) --out build/make/$(BENCH)-$(CORNER)
+
+# ----------------------------------------------------------------------------
+# CI
+# ----------------------------------------------------------------------------
+
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config -j $(JOBS) || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Recorded runs outside CI
+# ----------------------------------------------------------------------------
+
+# calibration short at xin = 0.5 against the plain xin = 0 mean
+short-check:
+	signoff sim $(CONFIG) modulator --corner tt -j 2 --at xin=0.5 --at short=1 --out build/make/short-on
+	signoff sim $(CONFIG) modulator --corner tt -j 2 --at xin=0 --out build/make/short-ref
+
+clean:
+	rm -rf build

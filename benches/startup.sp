@@ -1,0 +1,98 @@
+Hazel-Sigma start-up from a supply ramp
+* ============================================================================
+* startup.sp              Whole modulator from discharged nodes
+* ============================================================================
+
+.include ../circuits/hazel_modulator.spice
+
+.param xin=0.25 short=0 trim=64
+.param period=1.953125u ramp=5u tfirst=5u
+.param tstop={tfirst + 45*period}
+
+* ----------------------------------------------------------------------------
+* Supplies and references
+* ----------------------------------------------------------------------------
+
+* Every source ramps up with the supply from zero, and every node starts discharged.
+Vvdd   vdd_src   0 PWL(0 0 {ramp} {vdd})
+Rvdd   vdd_src   vdd  1
+Vvrefp vrefp_src 0 PWL(0 0 {ramp} 1.2)
+Rvrefp vrefp_src vrefp 50
+Vvrefn vrefn_src 0 PWL(0 0 {ramp} 0.4)
+Rvrefn vrefn_src vrefn 50
+Vvcm   vcm_src   0 PWL(0 0 {ramp} 0.8)
+Rvcm   vcm_src   vcm   50
+Vvcmi  vcmi_src  0 PWL(0 0 {ramp} 0.45)
+Rvcmi  vcmi_src  vcmi  50
+Vvbias vbias_src 0 PWL(0 0 {ramp} {vdd})
+Ibias  vbias_src ibias 2u
+
+* ----------------------------------------------------------------------------
+* Input, clock and control pins
+* ----------------------------------------------------------------------------
+
+Vvinp inp_src 0 PWL(0 0 {ramp} {0.8 + 0.4*xin})
+Rvinp inp_src inp 1k
+Vvinn inn_src 0 PWL(0 0 {ramp} {0.8 - 0.4*xin})
+Rvinn inn_src inn 1k
+Vxtag xtag 0 {xin}
+
+Vvclk clk_src 0 PULSE(0 {vdd} {tfirst} 2n 2n {period/2 - 2n} {period})
+Rvclk clk_src clk 100
+
+.param b0={trim - 2*floor(trim/2)}
+.param b1={floor(trim/2) - 2*floor(trim/4)}
+.param b2={floor(trim/4) - 2*floor(trim/8)}
+.param b3={floor(trim/8) - 2*floor(trim/16)}
+.param b4={floor(trim/16) - 2*floor(trim/32)}
+.param b5={floor(trim/32) - 2*floor(trim/64)}
+.param b6={floor(trim/64) - 2*floor(trim/128)}
+Vvt0    trim0_src 0 PWL(0 0 {ramp} {vdd*b0})
+Vvt1    trim1_src 0 PWL(0 0 {ramp} {vdd*b1})
+Vvt2    trim2_src 0 PWL(0 0 {ramp} {vdd*b2})
+Vvt3    trim3_src 0 PWL(0 0 {ramp} {vdd*b3})
+Vvt4    trim4_src 0 PWL(0 0 {ramp} {vdd*b4})
+Vvt5    trim5_src 0 PWL(0 0 {ramp} {vdd*b5})
+Vvt6    trim6_src 0 PWL(0 0 {ramp} {vdd*b6})
+Vvshort short_src 0 PWL(0 0 {ramp} {vdd*short})
+* clear holds the loop for the first cycles, as the logic does after reset
+Vvclear clear_src 0 PWL(0 0 {ramp} {vdd} {tfirst+3.75*period} {vdd} {tfirst+3.75*period+2n} 0)
+Rt0    trim0_src trim0 1k
+Rt1    trim1_src trim1 1k
+Rt2    trim2_src trim2 1k
+Rt3    trim3_src trim3 1k
+Rt4    trim4_src trim4 1k
+Rt5    trim5_src trim5 1k
+Rt6    trim6_src trim6 1k
+Rshort short_src short 1k
+Rclear clear_src clear 1k
+
+* ----------------------------------------------------------------------------
+* Modulator and its load
+* ----------------------------------------------------------------------------
+
+Xdut vdd 0 inp inn vrefp vrefn vcm vcmi ibias clk
++    trim0 trim1 trim2 trim3 trim4 trim5 trim6 short clear yp yn hazel_modulator
+
+* decimator inputs
+Cyp yp 0 10f
+Cyn yn 0 10f
+
+.tran 10n {tstop} uic
+
+.control
+save clk yp yn vdd xdut.wp xdut.wn xdut.op xdut.on xdut.xint.s1p xdut.xint.s1n
+run
+let vddn = v(vdd)
+let wp = v(xdut.wp)
+let wn = v(xdut.wn)
+let op = v(xdut.op)
+let on = v(xdut.on)
+let s1p = v(xdut.xint.s1p)
+let s1n = v(xdut.xint.s1n)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat vddn clk yp yn wp wn op on s1p s1n
+.endc
+
+.end

@@ -1,0 +1,166 @@
+* ============================================================================
+* summer.spice            OTA2 summing stage ahead of the quantizer
+* ============================================================================
+
+.include ota2.spice
+.include cmfb.spice
+.include tgate.spice
+
+* op - on carries v/2. s2p is the summing node whose Cf goes to op.
+.subckt summer inp inn wp wn op on vcm vcmi vrefp vrefn
++ ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb
++ p1a p1ab p1ae p1aeb p1b p1bb p1be p1beb
++ ph1s ph1sb ph1z ph1zb
++ d1p d1pb d1n d1nb d1z d1zb
++ vbp vbpc vbnc vbn vdd vss
+
+* ----------------------------------------------------------------------------
+* Amplifier, feedback and reset
+* ----------------------------------------------------------------------------
+
+Xota  s2n s2p op on cmfb2 vbp vbpc vbnc vbn vdd vss ota2
+Xcmfb op on vcm vbn cmfb2 ph1 ph1b ph2 ph2b vdd vss cmfb
+
+XCfp s2p op sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ Cf 250 fF sets the scale of every branch
+XCfn s2n on sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ Cf 250 fF
+
+* Reset keeps the summing nodes at vcmi and shorts the outputs, so OTA2 never rails.
+Xrsp s2p vcmi ph2 ph2b vdd vss tgate
+Xrsn s2n vcmi ph2 ph2b vdd vss tgate
+Xrso op  on   ph2 ph2b vdd vss tgate
+
+* ----------------------------------------------------------------------------
+* Feed-forward of x, Cff = Cf/2, crossed
+* ----------------------------------------------------------------------------
+
+XCffp ffp_t ffp_b sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ 125 fF, x/2 at the output
+XCffn ffn_t ffn_b sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ 125 fF
+
+Xffbp1 ffp_b inp  ph1s ph1sb vdd vss tgate
+Xffbn1 ffn_b inn  ph1s ph1sb vdd vss tgate
+Xffbp2 ffp_b vcm  ph2  ph2b  vdd vss tgate
+Xffbn2 ffn_b vcm  ph2  ph2b  vdd vss tgate
+Xffbpz ffp_b vcm  ph1z ph1zb vdd vss tgate
+Xffbnz ffn_b vcm  ph1z ph1zb vdd vss tgate
+Xfftp2 ffp_t vcmi ph2e ph2eb vdd vss tgate
+Xfftn2 ffn_t vcmi ph2e ph2eb vdd vss tgate
+Xfftp1 ffp_t s2n  ph1  ph1b  vdd vss tgate
+Xfftn1 ffn_t s2p  ph1  ph1b  vdd vss tgate
+
+* ----------------------------------------------------------------------------
+* Loop filter numerator, c branch, crossed
+* ----------------------------------------------------------------------------
+
+XCcp ccp_t ccp_b sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF = c/g x Cf/2
+XCcn ccn_t ccn_b sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
+
+Xcbp1 ccp_b wp   ph1  ph1b  vdd vss tgate
+Xcbn1 ccn_b wn   ph1  ph1b  vdd vss tgate
+Xcbp2 ccp_b vcm  ph2  ph2b  vdd vss tgate
+Xcbn2 ccn_b vcm  ph2  ph2b  vdd vss tgate
+Xctp2 ccp_t vcmi ph2e ph2eb vdd vss tgate
+Xctn2 ccn_t vcmi ph2e ph2eb vdd vss tgate
+Xctp1 ccp_t s2n  ph1  ph1b  vdd vss tgate
+Xctn1 ccn_t s2p  ph1  ph1b  vdd vss tgate
+
+* ----------------------------------------------------------------------------
+* Loop filter numerator, d pair, crossed
+* ----------------------------------------------------------------------------
+
+* d = -0.3: a member samples w[n] and dumps it one cycle later, so the pair gives d w[n-1].
+XCdap cdap_t cdap_b sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15 $ 56.25 fF = |d|/g x Cf/2
+XCdan cdan_t cdan_b sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15 $ 56.25 fF
+XCdbp cdbp_t cdbp_b sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15 $ 56.25 fF
+XCdbn cdbn_t cdbn_b sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15 $ 56.25 fF
+
+Xdabp1 cdap_b wp   p1a  p1ab  vdd vss tgate
+Xdabn1 cdan_b wn   p1a  p1ab  vdd vss tgate
+Xdatp1 cdap_t vcmi p1ae p1aeb vdd vss tgate
+Xdatn1 cdan_t vcmi p1ae p1aeb vdd vss tgate
+Xdabp2 cdap_b vcm  p1b  p1bb  vdd vss tgate
+Xdabn2 cdan_b vcm  p1b  p1bb  vdd vss tgate
+Xdatp2 cdap_t s2n  p1b  p1bb  vdd vss tgate
+Xdatn2 cdan_t s2p  p1b  p1bb  vdd vss tgate
+
+Xdbbp1 cdbp_b wp   p1b  p1bb  vdd vss tgate
+Xdbbn1 cdbn_b wn   p1b  p1bb  vdd vss tgate
+Xdbtp1 cdbp_t vcmi p1be p1beb vdd vss tgate
+Xdbtn1 cdbn_t vcmi p1be p1beb vdd vss tgate
+Xdbbp2 cdbp_b vcm  p1a  p1ab  vdd vss tgate
+Xdbbn2 cdbn_b vcm  p1a  p1ab  vdd vss tgate
+Xdbtp2 cdbp_t s2n  p1a  p1ab  vdd vss tgate
+Xdbtn2 cdbn_t s2p  p1a  p1ab  vdd vss tgate
+
+* ----------------------------------------------------------------------------
+* Noise coupling, error pair, same side
+* ----------------------------------------------------------------------------
+
+* A member samples the output up to the strobe and gives v[n-1]/2 back in the next phase 1.
+XCeap ceap_t ceap_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF = Cf, unity error gain
+XCean cean_t cean_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF
+XCebp cebp_t cebp_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF
+XCebn cebn_t cebn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF
+
+Xeabp1 ceap_b op   p1a  p1ab  vdd vss tgate
+Xeabn1 cean_b on   p1a  p1ab  vdd vss tgate
+Xeatp1 ceap_t vcmi p1ae p1aeb vdd vss tgate
+Xeatn1 cean_t vcmi p1ae p1aeb vdd vss tgate
+Xeabp2 ceap_b vcm  p1b  p1bb  vdd vss tgate
+Xeabn2 cean_b vcm  p1b  p1bb  vdd vss tgate
+Xeatp2 ceap_t s2p  p1b  p1bb  vdd vss tgate
+Xeatn2 cean_t s2n  p1b  p1bb  vdd vss tgate
+
+Xebbp1 cebp_b op   p1b  p1bb  vdd vss tgate
+Xebbn1 cebn_b on   p1b  p1bb  vdd vss tgate
+Xebtp1 cebp_t vcmi p1be p1beb vdd vss tgate
+Xebtn1 cebn_t vcmi p1be p1beb vdd vss tgate
+Xebbp2 cebp_b vcm  p1a  p1ab  vdd vss tgate
+Xebbn2 cebn_b vcm  p1a  p1ab  vdd vss tgate
+Xebtp2 cebp_t s2p  p1a  p1ab  vdd vss tgate
+Xebtn2 cebn_t s2n  p1a  p1ab  vdd vss tgate
+
+* ----------------------------------------------------------------------------
+* Noise coupling, DAC term -y[n-1]/2, same side
+* ----------------------------------------------------------------------------
+
+* y[n-1] stays in the comparator latches until the strobe, so this needs no pair. The top
+* plate leaves s2p at the strobe and the bottom plate moves only later, so the new decision
+* never reaches the comparators while they regenerate.
+XCyp cyp_t cyp_b sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ 125 fF = Cf/2 against the 0.4 V reference step
+XCyn cyn_t cyn_b sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ 125 fF
+
+Xybpp cyp_b vrefp d1p  d1pb  vdd vss tgate
+Xybpn cyn_b vrefn d1p  d1pb  vdd vss tgate
+Xybnp cyp_b vrefn d1n  d1nb  vdd vss tgate
+Xybnn cyn_b vrefp d1n  d1nb  vdd vss tgate
+Xybzp cyp_b vcm   d1z  d1zb  vdd vss tgate
+Xybzn cyn_b vcm   d1z  d1zb  vdd vss tgate
+Xytp2 cyp_t vcmi  ph2e ph2eb vdd vss tgate
+Xytn2 cyn_t vcmi  ph2e ph2eb vdd vss tgate
+Xytp1 cyp_t s2p   ph1e ph1eb vdd vss tgate
+Xytn1 cyn_t s2n   ph1e ph1eb vdd vss tgate
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+Cws2p s2p    vss 10f  $ summing node, eight branches meet
+Cws2n s2n    vss 10f  $ summing node, eight branches meet
+Cwop  op     vss 15f  $ output to the comparators and the error pair
+Cwon  on     vss 15f  $ output to the comparators and the error pair
+Cwfp  ffp_b  vss 2.5f $ MIM bottom plate, 2 %
+Cwfn  ffn_b  vss 2.5f $ MIM bottom plate, 2 %
+Cwcp  ccp_b  vss 1.5f $ MIM bottom plate, 2 %
+Cwcn  ccn_b  vss 1.5f $ MIM bottom plate, 2 %
+Cwdap cdap_b vss 1.1f $ MIM bottom plate, 2 %
+Cwdan cdan_b vss 1.1f $ MIM bottom plate, 2 %
+Cwdbp cdbp_b vss 1.1f $ MIM bottom plate, 2 %
+Cwdbn cdbn_b vss 1.1f $ MIM bottom plate, 2 %
+Cweap ceap_b vss 5f   $ MIM bottom plate, 2 %
+Cwean cean_b vss 5f   $ MIM bottom plate, 2 %
+Cwebp cebp_b vss 5f   $ MIM bottom plate, 2 %
+Cwebn cebn_b vss 5f   $ MIM bottom plate, 2 %
+Cwyp  cyp_b  vss 2.5f $ MIM bottom plate, 2 %
+Cwyn  cyn_b  vss 2.5f $ MIM bottom plate, 2 %
+
+.ends summer

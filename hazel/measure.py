@@ -1,0 +1,249 @@
+# ============================================================================
+# measure.py              Waveform measurements behind the sign-off figures
+# ============================================================================
+
+import math
+
+import numpy as np
+
+# Loop constants
+FS         = 0.8       # full scale, V differential
+G          = 2.0 / 3   # Cs / CI
+C_BRANCH   = 0.4       # OTA2 branch on w[n]
+D_BRANCH   = -0.3      # OTA2 branch on w[n-1]
+DECIMATION = 128
+VCM        = 0.8
+VCMI       = 0.45
+
+# Timing
+EDGE_MARGIN  = 30e-9   # end of phase 1 before the clock falls
+MID_PHASE2   = 0.75    # fraction of the period
+RAIL_BAND    = 0.10    # logic level tolerance, fraction of vdd
+MIN_STEP_V   = 0.1     # smallest step a settling figure accepts
+MIN_SETTLED  = 8       # valid samples a start-up record must end with
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Reading ngspice data
+# ----------------------------------------------------------------------------
+
+def normalise_name(name):
+    name = name.strip().lower()
+    if name.startswith("v(") and name.endswith(")"):
+        return name[2:-1]
+    return name
+
+
+def read_wrdata(path, wanted=()):
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    names = [normalise_name(name) for name in lines[0].split()]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column names")
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data rows")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: not a finite number")
+        rows.append(row)
+
+    missing = [name for name in wanted if name not in names]
+    if missing:
+        raise MeasureError(f"{path}: missing columns {' '.join(missing)}")
+
+    table = np.array(rows)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+# ----------------------------------------------------------------------------
+# Edges and sampling
+# ----------------------------------------------------------------------------
+
+def crossings(t, v, level, rising=True):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if rising:
+        index = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    else:
+        index = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def rising_edges(t, v, level):
+    return crossings(t, v, level, rising=True)
+
+
+def falling_edges(t, v, level):
+    return crossings(t, v, level, rising=False)
+
+
+def sample(t, v, instants):
+    t = np.asarray(t, dtype=float)
+    instants = np.atleast_1d(np.asarray(instants, dtype=float))
+    if instants.size and (instants.min() < t[0] or instants.max() > t[-1]):
+        raise MeasureError("sample instant outside the record")
+    return np.interp(instants, t, np.asarray(v, dtype=float))
+
+
+def clock_cycles(t, clk, vdd):
+    rises = rising_edges(t, clk, vdd / 2)
+    if rises.size < 2:
+        raise MeasureError("fewer than two rising clock edges")
+    period = float(np.median(np.diff(rises)))
+    complete = rises[rises + period <= t[-1]]
+    return complete, period
+
+
+def end_of_phase1(rises, period):
+    return rises + period / 2 - EDGE_MARGIN
+
+
+def mid_phase2(rises, period):
+    return rises + MID_PHASE2 * period
+
+
+# ----------------------------------------------------------------------------
+# Bits and decimation
+# ----------------------------------------------------------------------------
+
+def logic_levels(y, vdd):
+    y = np.asarray(y, dtype=float)
+    high = np.abs(y - vdd) <= RAIL_BAND * vdd
+    low = np.abs(y) <= RAIL_BAND * vdd
+    return high, low
+
+
+def ternary(yp, yn, vdd):
+    yp_high, yp_low = logic_levels(yp, vdd)
+    yn_high, yn_low = logic_levels(yn, vdd)
+    if not np.all((yp_high | yp_low) & (yn_high | yn_low)):
+        raise MeasureError("bit sample away from both rails")
+    if np.any(yp_high & yn_high):
+        raise MeasureError("yp and yn both high")
+    return yp_high.astype(int) - yn_high.astype(int)
+
+
+def sinc2_weights(decimation=DECIMATION):
+    stage = np.ones(decimation)
+    return np.convolve(stage, stage) / decimation**2
+
+
+def sinc2_mean(y, decimation=DECIMATION):
+    y = np.asarray(y, dtype=float)
+    weights = sinc2_weights(decimation)
+    if y.size < weights.size:
+        raise MeasureError(f"sinc2 needs {weights.size} samples, record has {y.size}")
+    return float(np.dot(weights, y[-weights.size:]))
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def settling_error_pct(t, w, t_step, t_read, t_final, t_before):
+    if not t_before < t_step < t_read < t_final:
+        raise MeasureError("settling instants out of order")
+    w_before, w_read, w_final = sample(t, w, [t_before, t_read, t_final])
+    step = w_final - w_before
+    if abs(step) < MIN_STEP_V:
+        raise MeasureError(f"step of {step:.4g} V is under {MIN_STEP_V} V")
+    return 100 * abs(w_read - w_final) / abs(step)
+
+
+# ----------------------------------------------------------------------------
+# Loop recurrences
+# ----------------------------------------------------------------------------
+
+def loop_residuals(x, w, v, y, g=G, c=C_BRANCH, d=D_BRANCH):
+    # Full-length arrays, NaN where a recurrence needs a sample outside
+    # the record: res_w has none at either end, res_v none at the start.
+    x, w, v, y = (np.asarray(a, dtype=float) for a in (x, w, v, y))
+    res_w = np.full(w.size, np.nan)
+    res_v = np.full(v.size, np.nan)
+
+    # OTA1, w[n+1] = 2 w[n] - w[n-1] + g (x[n] - y[n])
+    res_w[1:-1] = (w[2:] - 2 * w[1:-1] + w[:-2]) / g - (x[1:-1] - y[1:-1])
+
+    # OTA2, v[n] = x[n] + (c w[n] + d w[n-1]) / g + (v[n-1] - y[n-1])
+    res_v[1:] = v[1:] - x[1:] - (c * w[1:] + d * w[:-1]) / g - (v[:-1] - y[:-1])
+    return res_w, res_v
+
+
+def rms(values):
+    values = np.asarray(values, dtype=float)
+    values = values[np.isfinite(values)]
+    if values.size == 0:
+        raise MeasureError("no defined values for an rms")
+    return float(np.sqrt(np.mean(values**2)))
+
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+
+def valid_state(yp, yn, wp, wn, op, on, s1p, s1n, vdd):
+    yp_high, yp_low = logic_levels(yp, vdd)
+    yn_high, yn_low = logic_levels(yn, vdd)
+    wp, wn, op, on, s1p, s1n = (np.asarray(a, dtype=float) for a in (wp, wn, op, on, s1p, s1n))
+    bits = (yp_high | yp_low) & (yn_high | yn_low) & ~(yp_high & yn_high)
+    common_modes = ((np.abs((wp + wn) / 2 - VCM) < 0.1)
+                    & (np.abs((op + on) / 2 - VCM) < 0.1)
+                    & (np.abs((s1p + s1n) / 2 - VCMI) < 0.05))
+    swing = np.abs(wp - wn) < 1.0
+    return bits & common_modes & swing
+
+
+def startup_time(instants, valid, min_settled=MIN_SETTLED):
+    instants = np.asarray(instants, dtype=float)
+    valid = np.asarray(valid, dtype=bool)
+    if valid.size == 0 or not valid[-1]:
+        raise MeasureError("record ends in an invalid state")
+    invalid = np.nonzero(~valid)[0]
+    first = invalid[-1] + 1 if invalid.size else 0
+    if valid.size - first < min_settled:
+        raise MeasureError(f"only {valid.size - first} valid samples at the end, need {min_settled}")
+    return float(instants[first])
+
+
+# ----------------------------------------------------------------------------
+# Summer impulse response and trim step
+# ----------------------------------------------------------------------------
+
+def impulse_response(v, w, g=G, taps=4, threshold=1e-3):
+    # The bench ramps w by g delta a cycle from cycle k0, so each first
+    # difference of v is one tap of H times delta.
+    v = np.asarray(v, dtype=float)
+    w = np.asarray(w, dtype=float)
+    started = np.nonzero(np.abs(w) > threshold)[0]
+    if started.size == 0:
+        raise MeasureError("w never leaves zero")
+    k0 = int(started[0])
+    if k0 < 1 or k0 + taps > v.size:
+        raise MeasureError(f"ramp starts at cycle {k0}, record has {v.size} cycles")
+    delta = w[k0] / g
+    return np.array([(v[k0 + j - 1] - v[k0 + j - 2]) / delta for j in range(1, taps + 1)])
+
+
+def second_difference(w):
+    w = np.asarray(w, dtype=float)
+    return w[2:] - 2 * w[1:-1] + w[:-2]

@@ -1,0 +1,179 @@
+# ============================================================================
+# post.py                 Sign-off figures from the bench data files
+# ============================================================================
+
+import os
+import sys
+
+import numpy as np
+
+from hazel import measure
+from hazel.measure import FS, G, MeasureError
+
+RECORD_BITS     = 256
+TRIM_SKIP_FIRST = 4
+TRIM_CODES      = (0, 64, 127)
+SETTLE_READ     = 800e-9
+IMPULSE_IDEAL   = np.array([0.4, 0.5, 0.6, 0.7])
+
+
+class Bench:
+
+    def __init__(self, directory, vdd):
+        self.directory = directory
+        self.vdd = vdd
+
+    def read(self, name, columns):
+        return measure.read_wrdata(os.path.join(self.directory, name), ["time", *columns])
+
+    def cycles(self, data):
+        return measure.clock_cycles(data["time"], data["clk"], self.vdd)
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def modulator(bench):
+    data = bench.read("modulator.dat", ["clk", "yp", "yn", "wp", "wn", "op", "on", "inp", "inn", "xtag"])
+    t = data["time"]
+    rises, period = bench.cycles(data)
+    if rises.size < RECORD_BITS:
+        raise MeasureError(f"{rises.size} complete cycles, need {RECORD_BITS}")
+
+    # Decisions and loop states
+    decide = measure.mid_phase2(rises, period)
+    settle = measure.end_of_phase1(rises, period)
+    y = measure.ternary(measure.sample(t, data["yp"], decide), measure.sample(t, data["yn"], decide), bench.vdd)
+    x = (measure.sample(t, data["inp"], settle) - measure.sample(t, data["inn"], settle)) / FS
+    w = (measure.sample(t, data["wp"], settle) - measure.sample(t, data["wn"], settle)) / FS
+    v = 2 * (measure.sample(t, data["op"], settle) - measure.sample(t, data["on"], settle)) / FS
+    xin = float(np.median(data["xtag"]))
+
+    # Figures over the last record
+    mean_fs = measure.sinc2_mean(y[-RECORD_BITS:])
+    res_w, res_v = measure.loop_residuals(x, w, v, y)
+    return {
+        "mean_fs":         mean_fs,
+        "error_fs":        mean_fs - xin,
+        "loop_w_error_fs": measure.rms(res_w[-RECORD_BITS:]),
+        "loop_v_error_fs": measure.rms(res_v[-RECORD_BITS:]),
+        "cycles":          float(rises.size),
+    }
+
+
+def settling(bench):
+    data = bench.read("settling.dat", ["clk", "wp", "wn"])
+    t = data["time"]
+    falls = measure.falling_edges(t, data["clk"], bench.vdd / 2)
+    rises = measure.rising_edges(t, data["clk"], bench.vdd / 2)
+
+    # Longest clock-low interval
+    intervals = []
+    for t0 in falls:
+        later = rises[rises > t0]
+        if later.size:
+            intervals.append((later[0] - t0, t0, later[0]))
+    if not intervals:
+        raise MeasureError("no clock-low interval closed by a rising edge")
+    _, t0, t1 = max(intervals)
+
+    w = data["wp"] - data["wn"]
+    t_before = t0 - measure.EDGE_MARGIN
+    t_read = t0 + SETTLE_READ
+    t_final = t1 - measure.EDGE_MARGIN
+    w_before, w_final = measure.sample(t, w, [t_before, t_final])
+    return {
+        "error_pct": measure.settling_error_pct(t, w, t0, t_read, t_final, t_before),
+        "step_v":    w_final - w_before,
+    }
+
+
+def startup(bench):
+    names = ["vddn", "clk", "yp", "yn", "wp", "wn", "op", "on", "s1p", "s1n"]
+    data = bench.read("startup.dat", names)
+    t = data["time"]
+    ramp = measure.rising_edges(t, data["vddn"], 0.05 * bench.vdd)
+    if ramp.size == 0 or data["vddn"][0] >= 0.05 * bench.vdd:
+        raise MeasureError("vddn does not ramp up from below 5 % of vdd")
+    rises, period = bench.cycles(data)
+
+    instants = measure.mid_phase2(rises, period)
+    states = {name: measure.sample(t, data[name], instants) for name in names[2:]}
+    valid = measure.valid_state(vdd=bench.vdd, **states)
+    settled = measure.startup_time(instants, valid)
+    return {"time_us": (settled - ramp[0]) * 1e6}
+
+
+def summer_impulse(bench):
+    data = bench.read("summer.dat", ["clk", "op", "on", "wp", "wn"])
+    t = data["time"]
+    rises, period = bench.cycles(data)
+    settle = measure.end_of_phase1(rises, period)
+    w = measure.sample(t, data["wp"], settle) - measure.sample(t, data["wn"], settle)
+    v = 2 * (measure.sample(t, data["op"], settle) - measure.sample(t, data["on"], settle))
+
+    taps = measure.impulse_response(v, w)
+    figures = {f"h{j}": tap for j, tap in enumerate(taps, start=1)}
+    figures["impulse_error"] = float(np.max(np.abs(taps - IMPULSE_IDEAL)))
+    return figures
+
+
+def trim_step(bench):
+    d2 = {}
+    for code in TRIM_CODES:
+        data = bench.read(f"trim_{code}.dat", ["clk", "wp", "wn"])
+        t = data["time"]
+        rises, period = bench.cycles(data)
+        settle = measure.end_of_phase1(rises, period)
+        w = measure.sample(t, data["wp"], settle) - measure.sample(t, data["wn"], settle)
+        steps = measure.second_difference(w[TRIM_SKIP_FIRST:-1])
+        if steps.size < 2:
+            raise MeasureError(f"trim_{code}.dat: {rises.size} complete cycles, too few")
+        d2[code] = float(np.mean(steps))
+
+    figures = {f"d2w_code{code}_mv": d2[code] * 1e3 for code in TRIM_CODES}
+    figures["trim_lsb_uv"] = (d2[127] - d2[0]) / 127 / G * 1e6
+    return figures
+
+
+BENCHES = {
+    "modulator":      modulator,
+    "settling":       settling,
+    "startup":        startup,
+    "summer_impulse": summer_impulse,
+    "trim_step":      trim_step,
+}
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m hazel.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        directory = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        print(f"hazel.post: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    except ValueError:
+        print("hazel.post: SIGNOFF_VDD is not a number", file=sys.stderr)
+        return 2
+
+    try:
+        figures = BENCHES[argv[0]](Bench(directory, vdd))
+    except MeasureError as error:
+        print(f"hazel.post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6e}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

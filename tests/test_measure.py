@@ -1,0 +1,306 @@
+# ============================================================================
+# test_measure.py         Known-answer tests of the waveform measurements
+# ============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hazel import measure
+from hazel.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+# ----------------------------------------------------------------------------
+# read_wrdata
+# ----------------------------------------------------------------------------
+
+def test_read_wrdata_names_and_values(tmp_path):
+    path = write(tmp_path / "a.dat",
+                 " time  v(clk)  wp  i(vdd)\n"
+                 " 0.0   0.0     0.5  -1e-6\n"
+                 " 1e-9  1.8     0.75 -2e-6\n")
+    data = measure.read_wrdata(path, ["time", "clk", "wp"])
+    assert sorted(data) == ["clk", "i(vdd)", "time", "wp"]
+    assert data["clk"].tolist() == [0.0, 1.8]
+    assert data["wp"].tolist() == [0.5, 0.75]
+    assert data["i(vdd)"][1] == -2e-6
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="No such file"):
+        measure.read_wrdata(tmp_path / "absent.dat")
+
+
+def test_read_wrdata_empty_file(tmp_path):
+    with pytest.raises(MeasureError, match="empty"):
+        measure.read_wrdata(write(tmp_path / "e.dat", "\n  \n"))
+
+
+def test_read_wrdata_header_only(tmp_path):
+    with pytest.raises(MeasureError, match="no data"):
+        measure.read_wrdata(write(tmp_path / "h.dat", "time clk\n"))
+
+
+def test_read_wrdata_short_row():
+    with pytest.raises(MeasureError, match=r"short_row.dat:4: 2 fields, header has 3"):
+        measure.read_wrdata(CASES / "short_row.dat")
+
+
+def test_read_wrdata_not_a_number():
+    with pytest.raises(MeasureError, match=r"garbled.dat:3: not a number"):
+        measure.read_wrdata(CASES / "garbled.dat")
+
+
+def test_read_wrdata_nan(tmp_path):
+    with pytest.raises(MeasureError, match="finite"):
+        measure.read_wrdata(write(tmp_path / "n.dat", "time clk\n0 nan\n"))
+
+
+def test_read_wrdata_missing_column(tmp_path):
+    path = write(tmp_path / "m.dat", "time clk\n0 0\n1 1\n")
+    with pytest.raises(MeasureError, match="missing columns wp wn"):
+        measure.read_wrdata(path, ["time", "wp", "clk", "wn"])
+
+
+# ----------------------------------------------------------------------------
+# Edges and sampling
+# ----------------------------------------------------------------------------
+
+def test_rising_edges_interpolate_and_skip_falls():
+    t = np.arange(0.0, 10.0, 1.0)
+    v = np.array([0, 1, 2, 1, 0, 0, 4, 4, 0, 0], dtype=float)
+    assert measure.rising_edges(t, v, 1.5) == pytest.approx([1.5, 5.375])
+    assert measure.falling_edges(t, v, 1.5) == pytest.approx([2.5, 7.625])
+
+
+def test_rising_edges_of_sine():
+    t = np.linspace(0, 3, 3001)
+    v = np.sin(2 * np.pi * t)
+    assert measure.rising_edges(t, v, 0.5) == pytest.approx([1 / 12, 13 / 12, 25 / 12], abs=1e-6)
+
+
+def test_sample_linear_and_bounds():
+    t = np.array([0.0, 1.0, 3.0])
+    v = np.array([0.0, 2.0, -2.0])
+    assert measure.sample(t, v, [0.5, 2.0, 3.0]) == pytest.approx([1.0, 0.0, -2.0])
+    with pytest.raises(MeasureError):
+        measure.sample(t, v, [3.5])
+    with pytest.raises(MeasureError):
+        measure.sample(t, v, [-0.1, 1.0])
+
+
+def test_clock_cycles_complete_only():
+    period = 1.0
+    t = np.arange(0.0, 5.6, 0.01)
+    clk = np.where((t % period) >= 0.5, 1.8, 0.0)
+    rises, found = measure.clock_cycles(t, clk, 1.8)
+    assert found == pytest.approx(period)
+    assert rises == pytest.approx([0.495, 1.495, 2.495, 3.495, 4.495])
+    assert measure.end_of_phase1(rises, period) == pytest.approx(rises + 0.5 - 30e-9)
+    assert measure.mid_phase2(rises, period) == pytest.approx(rises + 0.75)
+
+
+# ----------------------------------------------------------------------------
+# Bits and decimation
+# ----------------------------------------------------------------------------
+
+def test_ternary_levels():
+    yp = np.array([1.8, 0.0, 0.0, 1.65, 0.17])
+    yn = np.array([0.0, 0.0, 1.8, 0.1, 1.7])
+    assert measure.ternary(yp, yn, 1.8).tolist() == [1, 0, -1, 1, -1]
+
+
+@pytest.mark.parametrize("yp, yn", [([1.8, 1.8], [0.0, 1.8]), ([0.9, 0.0], [0.0, 0.0]),
+                                    ([0.0, 0.0], [0.0, 1.6])])
+def test_ternary_rejects(yp, yn):
+    with pytest.raises(MeasureError):
+        measure.ternary(np.array(yp), np.array(yn), 1.8)
+
+
+def test_sinc2_weights_triangular():
+    weights = measure.sinc2_weights(128)
+    assert weights.size == 255
+    assert weights.sum() == pytest.approx(1.0)
+    assert weights[127] * 128**2 == pytest.approx(128)
+    assert weights[0] * 128**2 == pytest.approx(1)
+
+
+def test_sinc2_mean_window():
+    y = np.zeros(300)
+    y[-1] = 1
+    assert measure.sinc2_mean(y) == pytest.approx(1 / 128**2)
+    y = np.zeros(300)
+    y[-128] = 1
+    assert measure.sinc2_mean(y) == pytest.approx(1 / 128)
+    y = np.zeros(300)
+    y[-256] = 1
+    assert measure.sinc2_mean(y) == 0
+    assert measure.sinc2_mean(np.full(255, -0.5)) == pytest.approx(-0.5)
+
+
+def first_order_bits(u, count):
+    state, bits = 0.0, []
+    for _ in range(count):
+        bit = 1.0 if state >= 0 else -1.0
+        state += u - bit
+        bits.append(bit)
+    return np.array(bits)
+
+
+@pytest.mark.parametrize("u", [0.3, -0.62, 0.0117])
+def test_sinc2_mean_of_first_order_modulator(u):
+    bits = first_order_bits(u, 1000)
+    assert abs(measure.sinc2_mean(bits) - u) < 2 / 128
+
+
+def test_sinc2_mean_too_short():
+    with pytest.raises(MeasureError):
+        measure.sinc2_mean(np.zeros(254))
+    assert measure.sinc2_mean(np.ones(7), decimation=4) == pytest.approx(1.0)
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def test_settling_error_of_exponential():
+    tau, t0 = 100e-9, 1e-6
+    t = np.linspace(0, 5e-6, 50001)
+    w = np.where(t < t0, -0.3, -0.3 + 0.8 * (1 - np.exp(-(t - t0) / tau)))
+    expected = 100 * np.exp(-8.0) / (1 - np.exp(-(4e-6 - 30e-9 - t0) / tau))
+    error = measure.settling_error_pct(t, w, t0, t0 + 800e-9, 4e-6 - 30e-9, t0 - 30e-9)
+    assert error == pytest.approx(expected, rel=1e-3)
+    falling = measure.settling_error_pct(t, -w, t0, t0 + 800e-9, 4e-6 - 30e-9, t0 - 30e-9)
+    assert falling == pytest.approx(expected, rel=1e-3)
+
+
+def test_settling_rejects_small_step_and_order():
+    t = np.linspace(0, 1, 11)
+    w = 0.05 * (t > 0.25)
+    with pytest.raises(MeasureError, match="under"):
+        measure.settling_error_pct(t, w, 0.25, 0.5, 0.9, 0.2)
+    with pytest.raises(MeasureError, match="order"):
+        measure.settling_error_pct(t, 8 * w, 0.25, 0.95, 0.9, 0.2)
+
+
+# ----------------------------------------------------------------------------
+# Loop recurrences
+# ----------------------------------------------------------------------------
+
+def ideal_loop(x, count, g=2 / 3, c=0.4, d=-0.3):
+    w = np.zeros(count + 1)
+    v = np.zeros(count)
+    y = np.zeros(count)
+    for n in range(count):
+        w_previous = w[n - 1] if n else 0.0
+        v_previous = v[n - 1] if n else 0.0
+        y_previous = y[n - 1] if n else 0.0
+        v[n] = x + (c * w[n] + d * w_previous) / g + (v_previous - y_previous)
+        y[n] = 1.0 if v[n] > 0.5 else (-1.0 if v[n] < -0.5 else 0.0)
+        w[n + 1] = 2 * w[n] - w_previous + g * (x - y[n])
+    return np.full(count, x), w[:count], v, y
+
+
+def test_loop_residuals_zero_for_ideal_loop():
+    x, w, v, y = ideal_loop(0.37, 200)
+    res_w, res_v = measure.loop_residuals(x, w, v, y)
+    assert np.isnan(res_w[0]) and np.isnan(res_w[-1]) and np.isnan(res_v[0])
+    assert np.nanmax(np.abs(res_w)) < 1e-12
+    assert np.nanmax(np.abs(res_v)) < 1e-12
+    assert np.abs(y).sum() > 50
+
+
+def test_loop_residuals_signs_and_scale():
+    x, w, v, y = ideal_loop(-0.21, 100)
+    res_w, res_v = measure.loop_residuals(x + 0.01, w, v, y)
+    assert res_w[1:-1] == pytest.approx(np.full(98, -0.01))
+    assert res_v[1:] == pytest.approx(np.full(99, -0.01))
+
+    res_w, res_v = measure.loop_residuals(x, w, v + 0.02 * np.arange(100), y)
+    assert np.nanmax(np.abs(res_w)) < 1e-12
+    assert res_v[1:] == pytest.approx(np.full(99, 0.02))
+
+    res_w, res_v = measure.loop_residuals(x, w + 0.003 * np.arange(100) ** 2, v, y)
+    assert res_w[1:-1] == pytest.approx(np.full(98, 0.009))
+
+
+def test_rms_skips_undefined():
+    assert measure.rms([np.nan, 3.0, -4.0, np.nan]) == pytest.approx(np.sqrt(12.5))
+    with pytest.raises(MeasureError):
+        measure.rms([np.nan])
+
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+
+def test_startup_time_after_last_invalid():
+    instants = np.arange(20) * 2.0
+    valid = np.array([0, 0, 1, 1, 0, 1] + [1] * 14, dtype=bool)
+    assert measure.startup_time(instants, valid) == 10.0
+    valid = np.array([1, 1, 0, 0, 0, 0] + [1] * 14, dtype=bool)
+    assert measure.startup_time(instants, valid) == 12.0
+    assert measure.startup_time(instants, np.ones(20, dtype=bool)) == 0.0
+
+
+@pytest.mark.parametrize("valid", [[0] * 20, [0] * 5 + [1] * 14 + [0], [0] * 13 + [1] * 7])
+def test_startup_time_rejects(valid):
+    with pytest.raises(MeasureError):
+        measure.startup_time(np.arange(20.0), np.array(valid, dtype=bool))
+
+
+def test_valid_state_each_condition():
+    good = dict(yp=1.8, yn=0.0, wp=1.0, wn=0.65, op=0.85, on=0.8, s1p=0.47, s1n=0.45)
+    assert measure.valid_state(vdd=1.8, **good)
+    for name, value in [("yp", 0.9), ("yn", 1.8), ("wp", 1.3), ("wn", 0.1), ("op", 1.02),
+                        ("s1p", 0.56), ("s1n", 0.30)]:
+        assert not measure.valid_state(vdd=1.8, **{**good, name: value}), name
+    wide = {**good, "wp": 1.31, "wn": 0.3}
+    assert not measure.valid_state(vdd=1.8, **wide)
+
+
+# ----------------------------------------------------------------------------
+# Impulse response and second difference
+# ----------------------------------------------------------------------------
+
+def summer_sequences(delta, k0, count, c=0.4, d=-0.3, g=2 / 3):
+    n = np.arange(count)
+    w = np.where(n >= k0, (n - k0 + 1) * g * delta, 0.0)
+    w_previous = np.concatenate([[0.0], w[:-1]])
+    v = np.cumsum((c * w + d * w_previous) / g)
+    return v, w
+
+
+def test_impulse_response_ideal():
+    v, w = summer_sequences(0.06, 3, 10)
+    assert measure.impulse_response(v, w) == pytest.approx([0.4, 0.5, 0.6, 0.7])
+
+
+def test_impulse_response_other_branches_and_noise():
+    v, w = summer_sequences(-0.05, 4, 10, c=0.5, d=-0.2)
+    w[:4] = [0.0, 0.0009, -0.0009, 0.0]
+    assert measure.impulse_response(v, w) == pytest.approx([0.5, 0.8, 1.1, 1.4])
+
+
+def test_impulse_response_rejects():
+    with pytest.raises(MeasureError):
+        measure.impulse_response(np.zeros(10), np.zeros(10))
+    v, w = summer_sequences(0.06, 0, 10)
+    with pytest.raises(MeasureError):
+        measure.impulse_response(v, w)
+    v, w = summer_sequences(0.06, 8, 10)
+    with pytest.raises(MeasureError):
+        measure.impulse_response(v, w)
+
+
+def test_second_difference_of_parabola():
+    n = np.arange(8.0)
+    assert measure.second_difference(0.5 * 0.013 * n**2 + 0.2 * n - 1) == pytest.approx(np.full(6, 0.013))

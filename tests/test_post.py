@@ -1,0 +1,372 @@
+# ============================================================================
+# test_post.py            Known-answer tests of the sign-off posts
+# ============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hazel import post
+
+ROOT   = Path(__file__).resolve().parents[1]
+CASES  = Path(__file__).parent / "cases"
+PERIOD = 1.953125e-6
+FIRST  = 2e-6
+VDD    = 1.8
+FS     = 0.8
+G      = 2 / 3
+FIGURE = re.compile(r"^(\w+) = (-?\d\.\d{6}e[+-]\d{2})$")
+
+
+# ----------------------------------------------------------------------------
+# Synthetic records
+# ----------------------------------------------------------------------------
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    header = " ".join(name if name == "time" else f"v({name})" for name in names)
+    np.savetxt(path, table, fmt="%.12e", header=header, comments="")
+
+
+def cycle_record(count, held=None, bits=None, constant=None, vdd=VDD):
+    # Breakpoints of each cycle after its rising edge. Held states are
+    # flat around the end of phase 1 and take their phase-2 value from
+    # the clock's fall, bits change at the strobe and hold through phase 2.
+    held, bits, constant = held or {}, bits or {}, constant or {}
+    offsets = np.array([0, 2e-9, 40e-9, PERIOD / 2 - 10e-9, PERIOD / 2,
+                        PERIOD / 2 + 2e-9, PERIOD / 2 + 40e-9, PERIOD - 10e-9])
+    phase1 = np.array([0, 0, 1, 1, 1, 0, 0, 0], dtype=bool)
+    clock = np.array([0, 1, 1, 1, 1, 0, 0, 0]) * vdd
+
+    starts = FIRST + PERIOD * np.arange(count)
+    time = np.concatenate([[0.0], (starts[:, None] + offsets).ravel(), [starts[-1] + PERIOD + 20e-9]])
+    columns = {"time": time, "clk": np.concatenate([[0.0], np.tile(clock, count), [0.0]])}
+
+    for name, (first, second) in held.items():
+        first = np.broadcast_to(first, count)
+        second = np.broadcast_to(second, count)
+        per_cycle = np.where(phase1, first[:, None], second[:, None]).ravel()
+        columns[name] = np.concatenate([[second[0]], per_cycle, [second[-1]]])
+    for name, levels in bits.items():
+        previous = np.concatenate([[0.0], levels[:-1]])
+        per_cycle = np.where(offsets <= PERIOD / 2, previous[:, None], levels[:, None]).ravel()
+        columns[name] = np.concatenate([[0.0], per_cycle, [levels[-1]]])
+    for name, value in constant.items():
+        columns[name] = np.full(time.size, value)
+    return columns
+
+
+def run_post(bench, directory, monkeypatch, capsys, vdd=VDD):
+    monkeypatch.setenv("SIGNOFF_DIR", str(directory))
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    status = post.main([bench])
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        match = FIGURE.match(line)
+        assert match, line
+        figures[match[1]] = float(match[2])
+    return status, figures, captured.err
+
+
+def sinc2_by_hand(y):
+    weights = [min(k + 1, 255 - k) for k in range(255)]
+    return sum(weight * bit for weight, bit in zip(weights, y[-255:])) / 128**2
+
+
+# ----------------------------------------------------------------------------
+# modulator
+# ----------------------------------------------------------------------------
+
+def ideal_loop(x, count, g=G, c=0.4, d=-0.3):
+    w = np.zeros(count + 1)
+    v = np.zeros(count)
+    y = np.zeros(count)
+    for n in range(count):
+        w_previous = w[n - 1] if n else 0.0
+        v_previous = v[n - 1] if n else 0.0
+        y_previous = y[n - 1] if n else 0.0
+        v[n] = x + (c * w[n] + d * w_previous) / g + (v_previous - y_previous)
+        y[n] = 1.0 if v[n] > 0.5 else (-1.0 if v[n] < -0.5 else 0.0)
+        w[n + 1] = 2 * w[n] - w_previous + g * (x - y[n])
+    return w[:count], v, y
+
+
+def modulator_record(xin, count=300, x_error=0.0, drop=None, vdd=VDD):
+    w, v, y = ideal_loop(xin, count)
+    x = xin + np.broadcast_to(x_error, count)
+    columns = cycle_record(
+        count,
+        held={"wp": (0.8 + w * FS / 2, 0.8 + w * FS / 2 + 0.05),
+              "wn": (0.8 - w * FS / 2, 0.8 - w * FS / 2 - 0.05),
+              "op": (0.8 + v * FS / 4, 0.8),
+              "on": (0.8 - v * FS / 4, 0.8),
+              "inp": (0.8 + x * FS / 2, 0.8 - 0.2),
+              "inn": (0.8 - x * FS / 2, 0.8 + 0.2)},
+        bits={"yp": vdd * (y > 0), "yn": vdd * (y < 0)},
+        constant={"xtag": xin}, vdd=vdd)
+    columns.pop(drop, None)
+    return columns, y
+
+
+@pytest.mark.parametrize("xin", [0.25, -0.5, 0.2371])
+def test_modulator_ideal_loop(tmp_path, monkeypatch, capsys, xin):
+    columns, y = modulator_record(xin)
+    write_wrdata(tmp_path / "modulator.dat", columns)
+    status, figures, _ = run_post("modulator", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["cycles"] == 300
+    assert figures["mean_fs"] == pytest.approx(sinc2_by_hand(y), abs=1e-6)
+    assert abs(figures["error_fs"]) < 0.01
+    assert figures["error_fs"] == pytest.approx(figures["mean_fs"] - xin, abs=1e-6)
+    assert figures["loop_w_error_fs"] < 1e-6
+    assert figures["loop_v_error_fs"] < 1e-6
+
+
+def test_modulator_input_error_scale(tmp_path, monkeypatch, capsys):
+    columns, _ = modulator_record(0.25, x_error=0.01)
+    write_wrdata(tmp_path / "modulator.dat", columns)
+    status, figures, _ = run_post("modulator", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["loop_w_error_fs"] == pytest.approx(0.01, rel=1e-4)
+    assert figures["loop_v_error_fs"] == pytest.approx(0.01, rel=1e-4)
+
+
+def test_modulator_errors_only_over_the_last_record(tmp_path, monkeypatch, capsys):
+    early = np.where(np.arange(300) < 40, 0.3, 0.0)
+    columns, _ = modulator_record(0.2371, x_error=early)
+    write_wrdata(tmp_path / "modulator.dat", columns)
+    status, figures, _ = run_post("modulator", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["loop_w_error_fs"] < 1e-6
+    assert figures["loop_v_error_fs"] < 1e-6
+
+
+def test_modulator_other_supply(tmp_path, monkeypatch, capsys):
+    columns, _ = modulator_record(-0.5, vdd=1.62)
+    write_wrdata(tmp_path / "modulator.dat", columns)
+    status, figures, _ = run_post("modulator", tmp_path, monkeypatch, capsys, vdd=1.62)
+    assert status == 0
+    assert abs(figures["error_fs"]) < 0.01
+    status, _, error = run_post("modulator", tmp_path, monkeypatch, capsys, vdd=1.98)
+    assert status != 0 and "rail" in error
+
+
+@pytest.mark.parametrize("case", ["too_few", "drop", "garbled", "both_high", "absent"])
+def test_modulator_failures(tmp_path, monkeypatch, capsys, case):
+    columns, y = modulator_record(0.25, count=200 if case == "too_few" else 300,
+                                  drop="xtag" if case == "drop" else None)
+    if case == "both_high":
+        index = np.nonzero(columns["yn"] == 0.0)[0][-50]
+        columns["yp"][index - 3:index + 3] = VDD
+        columns["yn"][index - 3:index + 3] = VDD
+    if case == "garbled":
+        shutil.copy(CASES / "garbled.dat", tmp_path / "modulator.dat")
+    elif case != "absent":
+        write_wrdata(tmp_path / "modulator.dat", columns)
+    status, figures, error = run_post("modulator", tmp_path, monkeypatch, capsys)
+    assert status != 0
+    assert figures == {}
+    assert error.strip()
+
+
+def test_missing_environment(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["modulator"]) != 0
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD")
+    assert post.main(["settling"]) != 0
+    assert post.main(["nobench"]) != 0
+
+
+def test_command_line(tmp_path):
+    columns, _ = modulator_record(0.25)
+    write_wrdata(tmp_path / "modulator.dat", columns)
+    env = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"}
+    done = subprocess.run([sys.executable, "-m", "hazel.post", "modulator"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert "cycles = 3.000000e+02" in done.stdout.splitlines()
+    (tmp_path / "modulator.dat").unlink()
+    done = subprocess.run([sys.executable, "-m", "hazel.post", "modulator"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0 and "modulator.dat" in done.stderr
+
+
+# ----------------------------------------------------------------------------
+# settling
+# ----------------------------------------------------------------------------
+
+def settling_record(lows, creep=2e-6):
+    # A clock of normal cycles with some low intervals stretched. In each
+    # stretched interval w steps by its amplitude with its time constant
+    # and then creeps by creep volts a ns, so the instants all matter.
+    edges, t = [], 2000
+    for low, amplitude, tau in lows:
+        for _ in range(3):
+            edges.append((t, t + 976, None))
+            t += 1953
+        edges.append((t, t + 976, (low, amplitude, tau)))
+        t += 976 + low
+    edges.append((t, t + 976, None))
+    time_ns = np.arange(0, t + 1953 + 1)
+    clk = np.zeros(time_ns.size)
+    w = np.full(time_ns.size, -0.4)
+    for rise, fall, stretched in edges:
+        clk[rise:fall] = VDD
+        clk[rise:rise + 2] = VDD * np.arange(2) / 2
+        clk[fall:fall + 2] = VDD * (1 - np.arange(2) / 2)
+        if stretched:
+            low, amplitude, tau = stretched
+            start, end = fall + 1, fall + 1 + low
+            span = time_ns[start:end] - start
+            w[start:end] = w[start - 1] + amplitude * (1 - np.exp(-span / tau)) + creep * span
+            w[end:] = w[end - 1]
+    return {"time": time_ns * 1e-9, "clk": clk, "wp": 0.8 + w / 2, "wn": 0.8 - w / 2}
+
+
+def expected_settling(low, amplitude, tau, creep=2e-6):
+    final = amplitude * (1 - np.exp(-(low - 30) / tau)) + creep * (low - 30)
+    read = amplitude * (1 - np.exp(-800 / tau)) + creep * 800
+    return 100 * abs(read - final) / abs(final), final
+
+
+@pytest.mark.parametrize("lows", [[(6000, 0.8, 100), (3000, 0.4, 200)],
+                                  [(3000, 0.4, 200), (6000, -0.8, 100)]])
+def test_settling_longest_low(tmp_path, monkeypatch, capsys, lows):
+    write_wrdata(tmp_path / "settling.dat", settling_record(lows))
+    status, figures, _ = run_post("settling", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    longest = max(lows)
+    error_pct, step_v = expected_settling(*longest)
+    assert figures["error_pct"] == pytest.approx(error_pct, rel=1e-3)
+    assert figures["step_v"] == pytest.approx(step_v, rel=1e-4)
+
+
+def test_settling_failures(tmp_path, monkeypatch, capsys):
+    record = settling_record([(6000, 0.05, 100)])
+    write_wrdata(tmp_path / "settling.dat", record)
+    status, _, error = run_post("settling", tmp_path, monkeypatch, capsys)
+    assert status != 0 and "under" in error
+    record = settling_record([(6000, 0.8, 100)])
+    record.pop("wn")
+    write_wrdata(tmp_path / "settling.dat", record)
+    status, _, error = run_post("settling", tmp_path, monkeypatch, capsys)
+    assert status != 0 and "wn" in error
+
+
+# ----------------------------------------------------------------------------
+# startup
+# ----------------------------------------------------------------------------
+
+def startup_record(bad_cycles, count=20):
+    ok = np.ones(count)
+    wp_cm = np.where(np.isin(np.arange(count), bad_cycles["w"]), 1.0, 0.8)
+    yp_level = np.where(np.isin(np.arange(count), bad_cycles["y"]), VDD / 2, VDD)
+    columns = cycle_record(
+        count,
+        held={"wp": (wp_cm + 0.1, wp_cm + 0.1), "wn": (wp_cm - 0.1, wp_cm - 0.1),
+              "op": (0.85 * ok, 0.8 * ok), "on": (0.75 * ok, 0.8 * ok),
+              "s1p": (0.46 * ok, 0.46 * ok), "s1n": (0.44 * ok, 0.44 * ok)},
+        bits={"yp": yp_level, "yn": np.zeros(count)})
+    time = columns["time"]
+    columns["vddn"] = np.interp(time, [0, FIRST, FIRST + 5e-6], [0, 0, VDD])
+    return columns
+
+
+@pytest.mark.parametrize("bad, settled", [({"w": [0, 1, 2], "y": [5]}, 6),
+                                          ({"w": [9], "y": [0, 1, 2, 3]}, 10)])
+def test_startup_time(tmp_path, monkeypatch, capsys, bad, settled):
+    write_wrdata(tmp_path / "startup.dat", startup_record(bad))
+    status, figures, _ = run_post("startup", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    t_ramp = FIRST + 0.05 * 5e-6
+    instant = FIRST + settled * PERIOD + 1e-9 + 0.75 * PERIOD
+    assert figures["time_us"] == pytest.approx((instant - t_ramp) * 1e6, abs=1e-4)
+
+
+@pytest.mark.parametrize("bad", [{"w": [19], "y": []}, {"w": [], "y": [14]}])
+def test_startup_failures(tmp_path, monkeypatch, capsys, bad):
+    write_wrdata(tmp_path / "startup.dat", startup_record(bad))
+    status, figures, error = run_post("startup", tmp_path, monkeypatch, capsys)
+    assert status != 0 and figures == {} and error.strip()
+
+
+def test_startup_needs_ramp(tmp_path, monkeypatch, capsys):
+    record = startup_record({"w": [0], "y": []})
+    record["vddn"] = np.full(record["time"].size, VDD)
+    write_wrdata(tmp_path / "startup.dat", record)
+    status, _, error = run_post("startup", tmp_path, monkeypatch, capsys)
+    assert status != 0 and "ramp" in error
+
+
+# ----------------------------------------------------------------------------
+# summer_impulse
+# ----------------------------------------------------------------------------
+
+def summer_record(c, d, delta=0.06, k0=3, count=10):
+    n = np.arange(count)
+    w = np.where(n >= k0, (n - k0 + 1) * G * delta, 0.0)
+    w_previous = np.concatenate([[0.0], w[:-1]])
+    v = np.cumsum((c * w + d * w_previous) / G)
+    return cycle_record(count, held={"wp": (0.8 + w / 2, 0.8 + w / 2), "wn": (0.8 - w / 2, 0.8 - w / 2),
+                                     "op": (0.8 + v / 4, 0.8), "on": (0.8 - v / 4, 0.8)})
+
+
+@pytest.mark.parametrize("c, d, taps, worst", [(0.4, -0.3, [0.4, 0.5, 0.6, 0.7], 0.0),
+                                               (0.45, -0.3, [0.45, 0.6, 0.75, 0.9], 0.2),
+                                               (0.3, -0.15, [0.3, 0.45, 0.6, 0.75], 0.1)])
+def test_summer_impulse(tmp_path, monkeypatch, capsys, c, d, taps, worst):
+    write_wrdata(tmp_path / "summer.dat", summer_record(c, d))
+    status, figures, _ = run_post("summer_impulse", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert [figures[f"h{j}"] for j in range(1, 5)] == pytest.approx(taps, abs=1e-6)
+    assert figures["impulse_error"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_summer_impulse_needs_a_ramp(tmp_path, monkeypatch, capsys):
+    write_wrdata(tmp_path / "summer.dat", summer_record(0.4, -0.3, delta=0.0))
+    status, _, error = run_post("summer_impulse", tmp_path, monkeypatch, capsys)
+    assert status != 0 and "w never" in error
+
+
+# ----------------------------------------------------------------------------
+# trim_step
+# ----------------------------------------------------------------------------
+
+def trim_record(d2, count=11):
+    n = np.arange(count)
+    w = np.where(n >= 4, 0.02 + 0.5 * d2 * (n - 4) ** 2 - 0.001 * (n - 4), 0.0)
+    w[-1] = 0.9
+    return cycle_record(count, held={"wp": (0.8 + w / 2, 0.8 + w / 2 + 0.1), "wn": (0.8 - w / 2, 0.8)})
+
+
+def test_trim_step(tmp_path, monkeypatch, capsys):
+    steps = {0: -13.3e-3, 64: 0.2e-3, 127: 13.1e-3}
+    for code, d2 in steps.items():
+        write_wrdata(tmp_path / f"trim_{code}.dat", trim_record(d2))
+    status, figures, _ = run_post("trim_step", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["d2w_code0_mv"] == pytest.approx(-13.3, abs=1e-5)
+    assert figures["d2w_code64_mv"] == pytest.approx(0.2, abs=1e-5)
+    assert figures["d2w_code127_mv"] == pytest.approx(13.1, abs=1e-5)
+    assert figures["trim_lsb_uv"] == pytest.approx(26.4e-3 / 127 / G * 1e6, rel=1e-5)
+
+
+def test_trim_step_failures(tmp_path, monkeypatch, capsys):
+    write_wrdata(tmp_path / "trim_0.dat", trim_record(-13.3e-3))
+    write_wrdata(tmp_path / "trim_127.dat", trim_record(13.1e-3))
+    status, _, error = run_post("trim_step", tmp_path, monkeypatch, capsys)
+    assert status != 0 and "trim_64.dat" in error
+    write_wrdata(tmp_path / "trim_64.dat", trim_record(0.0, count=8))
+    status, _, error = run_post("trim_step", tmp_path, monkeypatch, capsys)
+    assert status != 0 and "too few" in error

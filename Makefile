@@ -46,8 +46,9 @@ pending:
 
 # calibration short at xin = 0.5 against the plain xin = 0 mean
 short-check:
-	signoff sim $(CONFIG) modulator --corner tt -j 2 --at xin=0.5 --at short=1 --out build/make/short-on
-	signoff sim $(CONFIG) modulator --corner tt -j 2 --at xin=0 --out build/make/short-ref
+	signoff sim $(CONFIG) modulator --corner tt -j 2 --at xin=0.5 --at short=1 --at trim=64 --out build/make/short-on
+	signoff sim $(CONFIG) modulator --corner tt -j 2 --at xin=0 --at short=0 --at trim=64 --out build/make/short-ref
+	$(PYTHON) -m hazel.short_check build/make/short-on build/make/short-ref
 
 clean:
 	rm -rf build

@@ -78,7 +78,7 @@ Xdut vdd 0 inp inn vrefp vrefn vcm vcmi ibias clk
 Cyp yp 0 10f
 Cyn yn 0 10f
 
-.tran {period/16} {tstop} uic
+.tran {period/8} {tstop} uic
 
 .control
 save clk yp yn inp inn xtag xdut.wp xdut.wn xdut.op xdut.on
@@ -90,6 +90,7 @@ save clk yp yn inp inn xtag xdut.wp xdut.wn xdut.op xdut.on
 run
 
 * power over whole cycles after start-up, every bench source
+* The control section can't read .param values, so the window repeats tfirst, settle and cycles.
 let supply = -(v(vdd_src)*i(vvdd) + v(vrefp_src)*i(vvrefp) + v(vrefn_src)*i(vvrefn) + v(vcm_src)*i(vvcm) + v(vcmi_src)*i(vvcmi) + v(vbias_src)*i(vvbias))
 let signal = -(v(inp_src)*i(vvinp) + v(inn_src)*i(vvinn) + v(clk_src)*i(vvclk) + v(short_src)*i(vvshort) + v(clear_src)*i(vvclear))
 let pins = -(v(trim0_src)*i(vvt0) + v(trim1_src)*i(vvt1) + v(trim2_src)*i(vvt2) + v(trim3_src)*i(vvt3) + v(trim4_src)*i(vvt4) + v(trim5_src)*i(vvt5) + v(trim6_src)*i(vvt6))
@@ -110,6 +111,7 @@ let on = v(xdut.on)
 set wr_singlescale
 set wr_vecnames
 wrdata modulator.dat clk yp yn wp wn op on inp inn xtag
+rusage everything
 .endc
 
 .end

@@ -165,11 +165,12 @@ op
 ac dec 40 1k 1g
 
 * Middlebrook: T = (Tv Ti - 1)/(Tv + Ti + 2)
-let tv1 = -v(x1dv.jp)/v(x1dv.kp)
-let ti1 = i(v.x1di.vmyp)/i(v.x1di.vmxp)
+* differential quantities, immune to any common-mode residue
+let tv1 = -(v(x1dv.jp)-v(x1dv.jn))/(v(x1dv.kp)-v(x1dv.kn))
+let ti1 = (i(v.x1di.vmyp)-i(v.x1di.vmyn))/(i(v.x1di.vmxp)-i(v.x1di.vmxn))
 let t1 = (tv1*ti1-1)/(tv1+ti1+2)
-let tv2 = -v(x2dv.jp)/v(x2dv.kp)
-let ti2 = i(v.x2di.vmyp)/i(v.x2di.vmxp)
+let tv2 = -(v(x2dv.jp)-v(x2dv.jn))/(v(x2dv.kp)-v(x2dv.kn))
+let ti2 = (i(v.x2di.vmyp)-i(v.x2di.vmyn))/(i(v.x2di.vmxp)-i(v.x2di.vmxn))
 let t2 = (tv2*ti2-1)/(tv2+ti2+2)
 let cv1 = -v(x1cv.jc)/v(x1cv.kc)
 let ci1 = i(v.x1ci.vmyc)/i(v.x1ci.vmxc)

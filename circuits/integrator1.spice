@@ -7,6 +7,7 @@
 .include caps_int1.spice
 .include bootstrap_switch.spice
 .include tgate.spice
+.include nswitch.spice
 .include trim_dac.spice
 
 * s1p is the summing node whose CI goes to wp, so it is OTA1's inverting input.
@@ -45,10 +46,10 @@ Xszp csp_b vcm ph1z ph1zb vdd vss tgate
 Xszn csn_b vcm ph1z ph1zb vdd vss tgate
 
 * top plates
-Xstp1 csp_t vcmi ph1e ph1eb vdd vss tgate
-Xstn1 csn_t vcmi ph1e ph1eb vdd vss tgate
-Xstp2 csp_t s1p  ph2  ph2b  vdd vss tgate
-Xstn2 csn_t s1n  ph2  ph2b  vdd vss tgate
+Xstp1   csp_t   vcmi ph1e       vss nswitch
+Xstn1   csn_t   vcmi ph1e       vss nswitch
+Xstp2   csp_t   s1p  ph2        vss nswitch
+Xstn2   csn_t   s1n  ph2        vss nswitch
 
 * three-level DAC
 Xdpp csp_b vrefp d2p d2pb vdd vss tgate
@@ -63,12 +64,12 @@ Xdz  csp_b csn_b d2z d2zb vdd vss tgate
 
 Xh1bp1 ch1p_b wp    ph1  ph1b  vdd vss tgate
 Xh1bn1 ch1n_b wn    ph1  ph1b  vdd vss tgate
-Xh1tp1 ch1p_t vcmi  ph1e ph1eb vdd vss tgate
-Xh1tn1 ch1n_t vcmi  ph1e ph1eb vdd vss tgate
+Xh1tp1  ch1p_t  vcmi ph1e       vss nswitch
+Xh1tn1  ch1n_t  vcmi ph1e       vss nswitch
 Xh1bp2 ch1p_b vcm   ph2  ph2b  vdd vss tgate
 Xh1bn2 ch1n_b vcm   ph2  ph2b  vdd vss tgate
-Xh1tp2 ch1p_t s1p   ph2  ph2b  vdd vss tgate
-Xh1tn2 ch1n_t s1n   ph2  ph2b  vdd vss tgate
+Xh1tp2  ch1p_t  s1p  ph2        vss nswitch
+Xh1tn2  ch1n_t  s1n  ph2        vss nswitch
 
 * ----------------------------------------------------------------------------
 * Hold pair Ch2, subtracts w[n-1]
@@ -77,21 +78,21 @@ Xh1tn2 ch1n_t s1n   ph2  ph2b  vdd vss tgate
 * Each member samples in phase 1 and dumps one cycle later in phase 2, into the opposite side.
 Xh2abp1 ch2ap_b wp   p1a  p1ab  vdd vss tgate
 Xh2abn1 ch2an_b wn   p1a  p1ab  vdd vss tgate
-Xh2atp1 ch2ap_t vcmi p1ae p1aeb vdd vss tgate
-Xh2atn1 ch2an_t vcmi p1ae p1aeb vdd vss tgate
+Xh2atp1 ch2ap_t vcmi p1ae       vss nswitch
+Xh2atn1 ch2an_t vcmi p1ae       vss nswitch
 Xh2abp2 ch2ap_b vcm  p2a  p2ab  vdd vss tgate
 Xh2abn2 ch2an_b vcm  p2a  p2ab  vdd vss tgate
-Xh2atp2 ch2ap_t s1n  p2a  p2ab  vdd vss tgate
-Xh2atn2 ch2an_t s1p  p2a  p2ab  vdd vss tgate
+Xh2atp2 ch2ap_t s1n  p2a        vss nswitch
+Xh2atn2 ch2an_t s1p  p2a        vss nswitch
 
 Xh2bbp1 ch2bp_b wp   p1b  p1bb  vdd vss tgate
 Xh2bbn1 ch2bn_b wn   p1b  p1bb  vdd vss tgate
-Xh2btp1 ch2bp_t vcmi p1be p1beb vdd vss tgate
-Xh2btn1 ch2bn_t vcmi p1be p1beb vdd vss tgate
+Xh2btp1 ch2bp_t vcmi p1be       vss nswitch
+Xh2btn1 ch2bn_t vcmi p1be       vss nswitch
 Xh2bbp2 ch2bp_b vcm  p2b  p2bb  vdd vss tgate
 Xh2bbn2 ch2bn_b vcm  p2b  p2bb  vdd vss tgate
-Xh2btp2 ch2bp_t s1n  p2b  p2bb  vdd vss tgate
-Xh2btn2 ch2bn_t s1p  p2b  p2bb  vdd vss tgate
+Xh2btp2 ch2bp_t s1n  p2b        vss nswitch
+Xh2btn2 ch2bn_t s1p  p2b        vss nswitch
 
 * ----------------------------------------------------------------------------
 * Offset trim
@@ -104,8 +105,8 @@ Xtrim t0 t1 t2 t3 t4 t5 t6 s1p s1n vcmi ph1 ph1b ph1e ph1eb ph2 ph2b
 * Clear
 * ----------------------------------------------------------------------------
 
-Xclp s1p vcmi clr clrb vdd vss tgate
-Xcln s1n vcmi clr clrb vdd vss tgate
+Xclp    s1p     vcmi clr        vss nswitch
+Xcln    s1n     vcmi clr        vss nswitch
 Xclw wp  wn   clr clrb vdd vss tgate
 
 * ----------------------------------------------------------------------------

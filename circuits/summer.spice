@@ -5,6 +5,7 @@
 .include ota2.spice
 .include cmfb.spice
 .include tgate.spice
+.include nswitch.spice
 
 * op - on carries v/2. s2p is the summing node whose Cf goes to op.
 .subckt summer inp inn wp wn op on vcm vcmi vrefp vrefn
@@ -25,8 +26,8 @@ XCfp s2p op sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ Cf 250 fF sets the scal
 XCfn s2n on sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ Cf 250 fF
 
 * Reset keeps the summing nodes at vcmi and shorts the outputs, so OTA2 never rails.
-Xrsp s2p vcmi ph2 ph2b vdd vss tgate
-Xrsn s2n vcmi ph2 ph2b vdd vss tgate
+Xrsp    s2p     vcmi ph2        vss nswitch
+Xrsn    s2n     vcmi ph2        vss nswitch
 Xrso op  on   ph2 ph2b vdd vss tgate
 
 * ----------------------------------------------------------------------------
@@ -42,10 +43,10 @@ Xffbp2 ffp_b vcm  ph2  ph2b  vdd vss tgate
 Xffbn2 ffn_b vcm  ph2  ph2b  vdd vss tgate
 Xffbpz ffp_b vcm  ph1z ph1zb vdd vss tgate
 Xffbnz ffn_b vcm  ph1z ph1zb vdd vss tgate
-Xfftp2 ffp_t vcmi ph2e ph2eb vdd vss tgate
-Xfftn2 ffn_t vcmi ph2e ph2eb vdd vss tgate
-Xfftp1 ffp_t s2n  ph1  ph1b  vdd vss tgate
-Xfftn1 ffn_t s2p  ph1  ph1b  vdd vss tgate
+Xfftp2  ffp_t   vcmi ph2e       vss nswitch
+Xfftn2  ffn_t   vcmi ph2e       vss nswitch
+Xfftp1  ffp_t   s2n  ph1        vss nswitch
+Xfftn1  ffn_t   s2p  ph1        vss nswitch
 
 * ----------------------------------------------------------------------------
 * Loop filter numerator, c branch, crossed
@@ -58,10 +59,10 @@ Xcbp1 ccp_b wp   ph1  ph1b  vdd vss tgate
 Xcbn1 ccn_b wn   ph1  ph1b  vdd vss tgate
 Xcbp2 ccp_b vcm  ph2  ph2b  vdd vss tgate
 Xcbn2 ccn_b vcm  ph2  ph2b  vdd vss tgate
-Xctp2 ccp_t vcmi ph2e ph2eb vdd vss tgate
-Xctn2 ccn_t vcmi ph2e ph2eb vdd vss tgate
-Xctp1 ccp_t s2n  ph1  ph1b  vdd vss tgate
-Xctn1 ccn_t s2p  ph1  ph1b  vdd vss tgate
+Xctp2   ccp_t   vcmi ph2e       vss nswitch
+Xctn2   ccn_t   vcmi ph2e       vss nswitch
+Xctp1   ccp_t   s2n  ph1        vss nswitch
+Xctn1   ccn_t   s2p  ph1        vss nswitch
 
 * ----------------------------------------------------------------------------
 * Loop filter numerator, d pair, crossed
@@ -75,21 +76,21 @@ XCdbn cdbn_t cdbn_b sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15 $ 56.25 fF
 
 Xdabp1 cdap_b wp   p1a  p1ab  vdd vss tgate
 Xdabn1 cdan_b wn   p1a  p1ab  vdd vss tgate
-Xdatp1 cdap_t vcmi p1ae p1aeb vdd vss tgate
-Xdatn1 cdan_t vcmi p1ae p1aeb vdd vss tgate
+Xdatp1  cdap_t  vcmi p1ae       vss nswitch
+Xdatn1  cdan_t  vcmi p1ae       vss nswitch
 Xdabp2 cdap_b vcm  p1b  p1bb  vdd vss tgate
 Xdabn2 cdan_b vcm  p1b  p1bb  vdd vss tgate
-Xdatp2 cdap_t s2n  p1b  p1bb  vdd vss tgate
-Xdatn2 cdan_t s2p  p1b  p1bb  vdd vss tgate
+Xdatp2  cdap_t  s2n  p1b        vss nswitch
+Xdatn2  cdan_t  s2p  p1b        vss nswitch
 
 Xdbbp1 cdbp_b wp   p1b  p1bb  vdd vss tgate
 Xdbbn1 cdbn_b wn   p1b  p1bb  vdd vss tgate
-Xdbtp1 cdbp_t vcmi p1be p1beb vdd vss tgate
-Xdbtn1 cdbn_t vcmi p1be p1beb vdd vss tgate
+Xdbtp1  cdbp_t  vcmi p1be       vss nswitch
+Xdbtn1  cdbn_t  vcmi p1be       vss nswitch
 Xdbbp2 cdbp_b vcm  p1a  p1ab  vdd vss tgate
 Xdbbn2 cdbn_b vcm  p1a  p1ab  vdd vss tgate
-Xdbtp2 cdbp_t s2n  p1a  p1ab  vdd vss tgate
-Xdbtn2 cdbn_t s2p  p1a  p1ab  vdd vss tgate
+Xdbtp2  cdbp_t  s2n  p1a        vss nswitch
+Xdbtn2  cdbn_t  s2p  p1a        vss nswitch
 
 * ----------------------------------------------------------------------------
 * Noise coupling, error pair, same side
@@ -103,21 +104,21 @@ XCebn cebn_t cebn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF
 
 Xeabp1 ceap_b op   p1a  p1ab  vdd vss tgate
 Xeabn1 cean_b on   p1a  p1ab  vdd vss tgate
-Xeatp1 ceap_t vcmi p1ae p1aeb vdd vss tgate
-Xeatn1 cean_t vcmi p1ae p1aeb vdd vss tgate
+Xeatp1  ceap_t  vcmi p1ae       vss nswitch
+Xeatn1  cean_t  vcmi p1ae       vss nswitch
 Xeabp2 ceap_b vcm  p1b  p1bb  vdd vss tgate
 Xeabn2 cean_b vcm  p1b  p1bb  vdd vss tgate
-Xeatp2 ceap_t s2p  p1b  p1bb  vdd vss tgate
-Xeatn2 cean_t s2n  p1b  p1bb  vdd vss tgate
+Xeatp2  ceap_t  s2p  p1b        vss nswitch
+Xeatn2  cean_t  s2n  p1b        vss nswitch
 
 Xebbp1 cebp_b op   p1b  p1bb  vdd vss tgate
 Xebbn1 cebn_b on   p1b  p1bb  vdd vss tgate
-Xebtp1 cebp_t vcmi p1be p1beb vdd vss tgate
-Xebtn1 cebn_t vcmi p1be p1beb vdd vss tgate
+Xebtp1  cebp_t  vcmi p1be       vss nswitch
+Xebtn1  cebn_t  vcmi p1be       vss nswitch
 Xebbp2 cebp_b vcm  p1a  p1ab  vdd vss tgate
 Xebbn2 cebn_b vcm  p1a  p1ab  vdd vss tgate
-Xebtp2 cebp_t s2p  p1a  p1ab  vdd vss tgate
-Xebtn2 cebn_t s2n  p1a  p1ab  vdd vss tgate
+Xebtp2  cebp_t  s2p  p1a        vss nswitch
+Xebtn2  cebn_t  s2n  p1a        vss nswitch
 
 * ----------------------------------------------------------------------------
 * Noise coupling, DAC term -y[n-1]/2, same side
@@ -135,10 +136,10 @@ Xybnp cyp_b vrefn d1n  d1nb  vdd vss tgate
 Xybnn cyn_b vrefp d1n  d1nb  vdd vss tgate
 Xybzp cyp_b vcm   d1z  d1zb  vdd vss tgate
 Xybzn cyn_b vcm   d1z  d1zb  vdd vss tgate
-Xytp2 cyp_t vcmi  ph2e ph2eb vdd vss tgate
-Xytn2 cyn_t vcmi  ph2e ph2eb vdd vss tgate
-Xytp1 cyp_t s2p   ph1e ph1eb vdd vss tgate
-Xytn1 cyn_t s2n   ph1e ph1eb vdd vss tgate
+Xytp2   cyp_t   vcmi ph2e       vss nswitch
+Xytn2   cyn_t   vcmi ph2e       vss nswitch
+Xytp1   cyp_t   s2p  ph1e       vss nswitch
+Xytn1   cyn_t   s2n  ph1e       vss nswitch
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -38,12 +38,14 @@ def modulator(bench):
     data = bench.read("modulator.dat", ["clk", "yp", "yn", "wp", "wn", "op", "on", "inp", "inn", "xtag"])
     t = data["time"]
     rises, period = bench.cycles(data)
-    if rises.size < RECORD_BITS:
-        raise MeasureError(f"{rises.size} complete cycles, need {RECORD_BITS}")
+    if rises.size < RECORD_BITS + 2:
+        raise MeasureError(f"{rises.size} complete cycles, need {RECORD_BITS + 2}")
 
-    # Decisions and loop states
-    decide = measure.mid_phase2(rises, period)
-    settle = measure.end_of_phase1(rises, period)
+    # Decisions and loop states over the record, with one cycle either side for the residuals.
+    # The cycles before it cover start-up and clear, where both latches may still be high.
+    record = rises[-(RECORD_BITS + 2):]
+    decide = measure.mid_phase2(record, period)
+    settle = measure.end_of_phase1(record, period)
     y = measure.ternary(measure.sample(t, data["yp"], decide), measure.sample(t, data["yn"], decide), bench.vdd)
     x = (measure.sample(t, data["inp"], settle) - measure.sample(t, data["inn"], settle)) / FS
     w = (measure.sample(t, data["wp"], settle) - measure.sample(t, data["wn"], settle)) / FS

@@ -1,0 +1,111 @@
+OTA1 and OTA2 operating point with the bias block
+* ============================================================================
+* ota_op.sp               OTA1 and OTA2 operating point and tail margin
+* ============================================================================
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.include ../circuits/tgate.spice
+.include ../circuits/bias.spice
+.include ../circuits/ota1.spice
+.include ../circuits/ota2.spice
+.include ../circuits/cmfb.spice
+
+* ----------------------------------------------------------------------------
+* Supplies, one a block, and references
+* ----------------------------------------------------------------------------
+
+Vddb   vddb  0     {vdd}
+Vdd1   vdd1  0     {vdd}
+Vdd2   vdd2  0     {vdd}
+Ib     vddb  ibx   2u
+Rib    ibx   ibias 10k
+Vcm    vcmx  0     0.8
+Rcm    vcmx  vcm   100
+Vcmi   vcmix 0     0.45
+Rcmi   vcmix vcmi  100
+
+* ----------------------------------------------------------------------------
+* Bias shared by both amplifiers, as in the modulator
+* ----------------------------------------------------------------------------
+
+Xbias  ibias vbp vbpc vbnc vbn vddb 0 bias
+
+* ----------------------------------------------------------------------------
+* Amplifiers with their CMFB held in phase 1
+* ----------------------------------------------------------------------------
+
+* The CMFB node holds only capacitor charge, so a 1 GH choke from a bench servo sets its DC
+* value; the servo and the input chokes put each output at vcm with no differential output.
+Xo1    in1p in1n o1p o1n cm1 vbp vbpc vbnc vbn vdd1 0 ota1
+Xc1    o1p o1n vcm vbn cm1 vdd1 0 0 vdd1 vdd1 0 cmfb
+Xo2    in2p in2n o2p o2n cm2 vbp vbpc vbnc vbn vdd2 0 ota2
+Xc2    o2p o2n vcm vbn cm2 vdd2 0 0 vdd2 vdd2 0 cmfb
+
+E1p    s1p   0     value={v(vcmi)-0.5*(v(o1p)-v(o1n))}
+E1n    s1n   0     value={v(vcmi)+0.5*(v(o1p)-v(o1n))}
+E1c    s1c   0     value={v(vbn)+10*(0.5*(v(o1p)+v(o1n))-v(vcm))}
+L1p    s1p   in1p  1e9
+L1n    s1n   in1n  1e9
+L1c    s1c   cm1   1e9
+E2p    s2p   0     value={v(vcmi)-0.5*(v(o2p)-v(o2n))}
+E2n    s2n   0     value={v(vcmi)+0.5*(v(o2p)-v(o2n))}
+E2c    s2c   0     value={v(vbn)+10*(0.5*(v(o2p)+v(o2n))-v(vcm))}
+L2p    s2p   in2p  1e9
+L2n    s2n   in2n  1e9
+L2c    s2c   cm2   1e9
+
+* next-stage loads, phase 1
+C1p    o1p   vcmi  3.13p
+C1n    o1n   vcmi  3.13p
+C2p    o2p   vcm   300f
+C2n    o2n   vcm   300f
+
+.control
+op
+
+* tail margin, V_SD - V_DSAT
+let vsd1 = v(vdd1)-v(xo1.tail)
+let vsd2 = v(vdd2)-v(xo2.tail)
+let vds1 = abs(@m.xo1.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
+let vds2 = abs(@m.xo2.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
+let m1 = vsd1-vds1
+let m2 = vsd2-vds2
+
+* supply currents and transconductance
+let i1 = -i(vdd1)*1e6
+let i2 = -i(vdd2)*1e6
+let ib = -i(vddb)*1e6
+let gm1 = @m.xo1.xminp.msky130_fd_pr__pfet_01v8_lvt[gm]*1e6
+let gm2 = @m.xo2.xminp.msky130_fd_pr__pfet_01v8_lvt[gm]*1e6
+let cm1 = 0.5*(v(o1p)+v(o1n))
+let cm2 = 0.5*(v(o2p)+v(o2n))
+let fold1 = v(xo1.foldp)
+let fold2 = v(xo2.foldp)
+let src1 = v(vdd1)-v(xo1.srcp)
+let src2 = v(vdd2)-v(xo2.srcp)
+
+* A transient fallback or a stray solution would leave the servos off their targets: then the
+* margins are withdrawn, so the missing figures void the run.
+let bad = abs(cm1-0.8) gt 0.01 or abs(cm2-0.8) gt 0.01
+let bad = bad or abs(v(o1p)-v(o1n)) gt 0.01 or abs(v(o2p)-v(o2n)) gt 0.01
+let bad = bad or i1 lt 20 or i2 lt 5
+if bad
+  echo "operating point check failed"
+  unlet m1
+  unlet m2
+end
+echo "ota1_tail_margin_v = $&m1"
+echo "ota2_tail_margin_v = $&m2"
+echo "ota1_idd_ua = $&i1"
+echo "ota2_idd_ua = $&i2"
+echo "bias_idd_ua = $&ib"
+echo "ota1_gm_us = $&gm1"
+echo "ota2_gm_us = $&gm2"
+echo "ota1_fold_v = $&fold1"
+echo "ota2_fold_v = $&fold2"
+echo "ota1_load_vsd_v = $&src1"
+echo "ota2_load_vsd_v = $&src2"
+.endc
+
+.end

@@ -155,8 +155,7 @@ X2ci vdd 0 vdd vdd 0 sum_held ci=1
 op
 ac dec 40 1k 1g
 
-* Middlebrook: T = (Tv Ti - 1)/(Tv + Ti + 2)
-* differential quantities, immune to any common-mode residue
+* Middlebrook: T = (Tv Ti - 1)/(Tv + Ti + 2), differential quantities for the DM loop
 let tv1 = -(v(x1dv.jp)-v(x1dv.jn))/(v(x1dv.kp)-v(x1dv.kn))
 let ti1 = (i(v.x1di.vmyp)-i(v.x1di.vmyn))/(i(v.x1di.vmxp)-i(v.x1di.vmxn))
 let t1 = (tv1*ti1-1)/(tv1+ti1+2)
@@ -179,47 +178,56 @@ let t2ph = 180/pi*cph(t2)
 let c1ph = 180/pi*cph(c1)
 let c2ph = 180/pi*cph(c2)
 
+* summing phase
 meas ac ugf1 when t1db=0 fall=1
-meas ac ugf2 when t2db=0 fall=1
+meas ac ph1 find t1ph at=ugf1
+let pm1 = 180+ph1
+let ugf1m = ugf1/1e6
+
+* Reset phase: the shorted outputs and the switched summing nodes keep the differential loop
+* gain far below unity at every frequency, so that loop has no crossing to judge. If it
+* ever reaches unity, its margin is measured and joins the worse-phase figure.
+meas ac pk2 max t2db
+let pm = pm1
+if pk2 > 0
+  meas ac ugf2 when t2db=0 fall=1
+  meas ac ph2 find t2ph at=ugf2
+  let pm2 = 180+ph2
+  let ugf2m = ugf2/1e6
+  echo "pm2_deg = $&pm2"
+  echo "ugf2_mhz = $&ugf2m"
+  if pm2 < pm1
+    let pm = pm2
+  end
+end
+
+* common mode, both phases
 meas ac cugf1 when c1db=0 fall=1
 meas ac cugf2 when c2db=0 fall=1
-meas ac ph1 find t1ph at=ugf1
-meas ac ph2 find t2ph at=ugf2
 meas ac cph1 find c1ph at=cugf1
 meas ac cph2 find c2ph at=cugf2
-meas ac lf1 find t1db at=1e3
-meas ac lf2 find t2db at=1e3
-meas ac clf1 find c1db at=1e3
-meas ac clf2 find c2db at=1e3
-
-let pm1 = 180+ph1
-let pm2 = 180+ph2
 let cpm1 = 180+cph1
 let cpm2 = 180+cph2
-let pm = pm1
-if pm2 < pm1
-  let pm = pm2
-end
 let cpm = cpm1
 if cpm2 < cpm1
   let cpm = cpm2
 end
-let ugf1m = ugf1/1e6
-let ugf2m = ugf2/1e6
 let cugf1m = cugf1/1e6
 let cugf2m = cugf2/1e6
+meas ac lf1 find t1db at=1e3
+meas ac clf1 find c1db at=1e3
+meas ac clf2 find c2db at=1e3
+
 echo "pm_deg = $&pm"
 echo "cm_pm_deg = $&cpm"
 echo "pm1_deg = $&pm1"
-echo "pm2_deg = $&pm2"
 echo "cm_pm1_deg = $&cpm1"
 echo "cm_pm2_deg = $&cpm2"
 echo "ugf1_mhz = $&ugf1m"
-echo "ugf2_mhz = $&ugf2m"
 echo "cm_ugf1_mhz = $&cugf1m"
 echo "cm_ugf2_mhz = $&cugf2m"
 echo "loop1_1khz_db = $&lf1"
-echo "loop2_1khz_db = $&lf2"
+echo "loop2_peak_db = $&pk2"
 echo "cm_loop1_1khz_db = $&clf1"
 echo "cm_loop2_1khz_db = $&clf2"
 .endc

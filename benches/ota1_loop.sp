@@ -134,6 +134,14 @@ Xsumn  wn  wsn  e1 e1b vdd 0 tgate
 Csump  wsp vcmi 131f
 Csumn  wsn vcmi 131f
 
+* 1 Gohm leaks give the plates that every switch leaves floating a DC value
+Rlk1   ch2bp_t vcmi 1e9
+Rlk2   ch2bn_t vcmi 1e9
+Rlk3   ch2bp_b vcm  1e9
+Rlk4   ch2bn_b vcm  1e9
+Rlk5   wsp     vcmi 1e9
+Rlk6   wsn     vcmi 1e9
+
 * wire loads as in integrator1
 Cws1p  s1p 0 8f
 Cws1n  s1n 0 8f

@@ -125,6 +125,12 @@ Xent   ent   vcmi  e1 e1b vdd 0 tgate
 Cqp    wp    vcm   50f
 Cqn    wn    vcm   50f
 
+* 1 Gohm leaks give the plates that every switch leaves floating a DC value
+Rlk1   ept   vcmi  1e9
+Rlk2   ent   vcmi  1e9
+Rlk3   epb   vcm   1e9
+Rlk4   enb   vcm   1e9
+
 * wire loads as in the summer
 Cws1p  s1p 0 10f
 Cws1n  s1n 0 10f

@@ -10,7 +10,7 @@ XMNRC   ibias vbnc  nref  vss   sky130_fd_pr__nfet_01v8      w=20 l=4 nf=1 ad=5.
 XRVBN   ibias vbn   vss   sky130_fd_pr__res_high_po w=0.35 l=35 $ about 30 kohm, with the sink gates filters the reference
 
 * PMOS reference, cascoded like the loads
-XMNP    vbp   ibias vss   vss   sky130_fd_pr__nfet_01v8      w=18.6 l=4 nf=1 ad=5.394 as=5.394 pd=37.78 ps=37.78 $ 7 % narrow, its 0.7 V drain gains that much over the cascoded reference
+XMNP    vbp   ibias vss   vss   sky130_fd_pr__nfet_01v8      w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirrors 2 uA into the PMOS reference
 XMPCR   vbp   vbpc  pref  vdd   sky130_fd_pr__pfet_01v8      w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ replica of the PMOS cascode at 2 uA
 XMPREF  pref  vbp   vdd   vdd   sky130_fd_pr__pfet_01v8      w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA unit of every PMOS source
 

@@ -10,10 +10,10 @@ XMINP   foldn inp   tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=80 l=1 nf=8 ad=11
 XMINN   foldp inn   tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 10 uA each, weak inversion for gm, 80 um2 for offset and 1/f
 
 * Folding sinks, fixed and common-mode parts
-XMSBP   foldp vbn   vss   vss   sky130_fd_pr__nfet_01v8      w=120 l=4 nf=6 ad=17.4 as=23.2 pd=121.74 ps=162.32 $ 12 of 18 uA fixed, above the 10 uA input share, so a discharged CMFB node cannot lift the folding node
-XMSBN   foldn vbn   vss   vss   sky130_fd_pr__nfet_01v8      w=120 l=4 nf=6 ad=17.4 as=23.2 pd=121.74 ps=162.32 $ 12 of 18 uA fixed, above the 10 uA input share, so a discharged CMFB node cannot lift the folding node
-XMSCP   foldp cmfb  vss   vss   sky130_fd_pr__nfet_01v8      w=60 l=4 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ 6 of 18 uA under CMFB control
-XMSCN   foldn cmfb  vss   vss   sky130_fd_pr__nfet_01v8      w=60 l=4 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ 6 of 18 uA under CMFB control
+XMSBP   foldp vbn   vss   vss   sky130_fd_pr__nfet_01v8      w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ 8 of 18 uA on the fixed bias, L 4 for rout at 0.15 V drain
+XMSBN   foldn vbn   vss   vss   sky130_fd_pr__nfet_01v8      w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ 8 of 18 uA on the fixed bias, L 4 for rout at 0.15 V drain
+XMSCP   foldp cmfb  vss   vss   sky130_fd_pr__nfet_01v8      w=100 l=4 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74 $ 10 of 18 uA under CMFB control
+XMSCN   foldn cmfb  vss   vss   sky130_fd_pr__nfet_01v8      w=100 l=4 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74 $ 10 of 18 uA under CMFB control
 
 * NMOS cascodes
 XMNCP   outp  vbnc  foldp vss   sky130_fd_pr__nfet_01v8      w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ 8 uA, L 4 holds rout with 0.12 V across it

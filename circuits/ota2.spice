@@ -10,10 +10,10 @@ XMINP   foldn inp   tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=24 l=1 nf=4 ad=3.
 XMINN   foldp inn   tail  tail  sky130_fd_pr__pfet_01v8_lvt  w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 3 uA each, weak inversion
 
 * Folding sinks, fixed and common-mode parts
-XMSBP   foldp vbn   vss   vss   sky130_fd_pr__nfet_01v8      w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 4 of 6 uA fixed, above the 3 uA input share
-XMSBN   foldn vbn   vss   vss   sky130_fd_pr__nfet_01v8      w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 4 of 6 uA fixed, above the 3 uA input share
-XMSCP   foldp cmfb  vss   vss   sky130_fd_pr__nfet_01v8      w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 of 6 uA under CMFB control
-XMSCN   foldn cmfb  vss   vss   sky130_fd_pr__nfet_01v8      w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 of 6 uA under CMFB control
+XMSBP   foldp vbn   vss   vss   sky130_fd_pr__nfet_01v8      w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 of 6 uA on the fixed bias
+XMSBN   foldn vbn   vss   vss   sky130_fd_pr__nfet_01v8      w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 of 6 uA on the fixed bias
+XMSCP   foldp cmfb  vss   vss   sky130_fd_pr__nfet_01v8      w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 4 of 6 uA under CMFB control
+XMSCN   foldn cmfb  vss   vss   sky130_fd_pr__nfet_01v8      w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 4 of 6 uA under CMFB control
 
 * NMOS cascodes
 XMNCP   outp  vbnc  foldp vss   sky130_fd_pr__nfet_01v8      w=30 l=4 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ 3 uA, cascode density of OTA1

@@ -40,16 +40,57 @@ gates of the pair (p2a, p2b) take the opposite polarity of e.
 1.4 Slow common-mode start-up at ff_hot
 ---------------------------------------
 
-At ff_hot the start-up bench took 68.7 us, against 50 us. OTA1's outputs sat at the supply for
-about 35 us after the ramp, and the summing nodes were pulled below ground by the holds, which
-sampled the wrong output common mode. The CMFB-controlled sinks (w 100 um, l 4 um, twice) put
-about 6.5 pF on the cmfb node, against 100 fF sense and 15 fF refresh capacitors, so each refresh
-moved the node by well under 1 % of its error. The sinks are now w 50 um, l 2 um, with the same
-current, which cut the start-up at ff_hot to 35.5 us. Sinks of l 1 um were faster still but
-moved the output common mode by 60 mV.
+With the CMFB refresh capacitors cut from 100 fF to 15 fF, to lighten the switched load on the
+OTA outputs, the start-up bench took 68.7 us at ff_hot, against 50 us. OTA1's outputs sat at the
+supply for about 35 us after the ramp, and the holds, sampling that wrong common mode, pulled
+the summing nodes below ground. The CMFB-controlled sinks (w 100 um, l 4 um, twice) put about
+6.5 pF on the cmfb node, so a 15 fF refresh moved the node by well under 1 % of its error each
+phase. In a copy, sinks of w 50 um, l 2 um cut the start-up to 35.5 us, and sinks of l 1 um moved
+the output common mode by 60 mV. A later trial with 12 of OTA1's 18 uA on the fixed sinks
+integrated only 14 mV of a 0.53 V step in the settling bench; that trial was not analysed
+further. The first-cut sizes, with refresh capacitors equal to the sense capacitors, were
+restored for this landing.
 
 2. Run time
 ===========
 
-The run-time figures of the whole-modulator transient are recorded in section 2 of the datasheet's
-table of results in the README, with the run that made each.
+The whole-modulator transient covers 277.5 clock cycles (20 cycles of start-up, 256 cycles of
+record and the margins). The table below gives its accepted time points per cycle and the
+analysis time that ngspice reported, for the six conversion runs of one `signoff run` with eight
+workers. That run shared the machine's eight cores with six more ngspice runs (two recorded
+calibration-short runs and helper runs), so about fourteen runs were active at once and the times
+are longer than those of an idle machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, input
+     - Points per cycle
+     - Analysis time (s)
+   * - tt, +0.25
+     - 172.7
+     - 1117
+   * - tt, -0.5
+     - 176.4
+     - 1157
+   * - ss_cold, +0.25
+     - 176.7
+     - 1234
+   * - ss_cold, -0.5
+     - 182.1
+     - 1253
+   * - ff_hot, +0.25
+     - 168.5
+     - 1066
+   * - ff_hot, -0.5
+     - 169.9
+     - 1059
+
+An earlier tt run of the same deck, with fewer runs beside it, took 784 s at 185 points a cycle.
+Every run is above the 600 s of one ngspice thread that the plan allows, so the run-time fix of
+the design review stays open. The wall time of the whole run is given in section 3.
+
+3. Sign-off wall time
+=====================
+
+WALLTIME

@@ -37,7 +37,36 @@ The table below gives each figure with the run that made it. All figures come fr
 (transistor netlists with junction areas and estimated wire loads); none comes from the model
 or from an extracted layout yet.
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/hazel.toml` of this revision in a clean
+clone, at the corners tt, ss_cold and ff_hot, with the benches named in `signoff/hazel.toml`. All
+are from the schematic.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| conversion, error at xin = +0.25 (FS) | within 0.02 | 0.0000 | +0.0015 | -0.0002 | met |
+| conversion, error at xin = -0.5 (FS) | within 0.02 | -0.0001 | -0.0008 | +0.0003 | met |
+| conversion_typical (FS) | within 0.02 | -0.0001, 0.0000 | | | met |
+| power at xin = +0.25 (uW) | at most 250 | 116.2 | | | met (stretch 150 met) |
+| settling error after 800 ns (%) | at most 0.1 | 8.9e-6 | 2.44 | 3.9e-5 | pending |
+| startup, time to a valid bitstream (us) | at most 50 | 16.0 | 19.9 | 16.0 | met |
+| ota1_stability, differential phase margin (deg) | at least 60 | 84.0 | 97.0 (see below) | 73.3 | met |
+| ota1_cm_stability, common-mode phase margin (deg) | at least 45 | 75.6 | not measured | 75.6 | pending |
+| ota2_stability (deg) | at least 60 | 82.2 | 104.4 | 80.3 | met |
+| ota2_cm_stability (deg) | at least 45 | 64.1 | 55.3 | 64.8 | met |
+| ota1_dc_gain over +-0.45 V a side (dB) | at least 66 | 60.5 | 60.9 | 59.4 | pending |
+| ota1 and ota2 tail headroom (V) | at least 0.1 | 0.752, 0.758 | 0.382, 0.387 | 1.104, 1.111 | met |
+| summer_response, impulse deviation | at most 0.05 | 0.0026 | 0.0089 | 0.0083 | met |
+| trim_lsb, input-referred step (uV) | 281.25 to 343.75 | 309.9 | 299.8 | 300.8 | met |
+| trim_code64, second difference (mV) | within 1 | -0.002 | +0.006 | -0.007 | met |
+| loop_w_recurrence, rms residual (FS) | at most 0.02 | 2.7e-4, 3.0e-4 | 0.131, 0.134 | 0.0157, 0.0233 | pending |
+| loop_v_recurrence, rms residual (FS) | at most 0.02 | 4.3e-4, 5.6e-4 | 0.0060, 0.0061 | 0.0046, 0.0051 | met |
+| trim_polarity, mean with short, xin = -0.5, code 127 (FS) | 0.0146 to 0.0346 | 0.0245 | | | met |
+| sndr, dynamic_range, offset, model_agreement, logic, flow | as locked | | | | pending, not built |
+
+Where a cell holds two figures, they are for xin = +0.25 and -0.5. At ss_cold the OTA1 loop
+bench reached its operating point only through ngspice's transient fallback, so its ss_cold phase
+margin is a weak figure and its common-mode margin was not found. The modulator runs at xin = +0.25
+and -0.5 are the same runs for the conversion, power and recurrence rows.
 
 ## 3. Set-up and use
 

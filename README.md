@@ -49,7 +49,7 @@ are from the schematic.
 | power at xin = +0.25 (uW) | at most 250 | 116.2 | | | met (stretch 150 met) |
 | settling error after 800 ns (%) | at most 0.1 | 8.9e-6 | 2.44 | 3.9e-5 | pending |
 | startup, time to a valid bitstream (us) | at most 50 | 16.0 | 19.9 | 16.0 | met |
-| ota1_stability, differential phase margin (deg) | at least 60 | 84.0 | 97.0 (see below) | 73.3 | met |
+| ota1_stability, differential phase margin (deg) | at least 60 | 84.0 | not measured | 73.3 | pending |
 | ota1_cm_stability, common-mode phase margin (deg) | at least 45 | 75.6 | not measured | 75.6 | pending |
 | ota2_stability (deg) | at least 60 | 82.2 | 104.4 | 80.3 | met |
 | ota2_cm_stability (deg) | at least 45 | 64.1 | 55.3 | 64.8 | met |
@@ -64,8 +64,8 @@ are from the schematic.
 | sndr, dynamic_range, offset, model_agreement, logic, flow | as locked | | | | pending, not built |
 
 Where a cell holds two figures, they are for xin = +0.25 and -0.5. At ss_cold the OTA1 loop
-bench reached its operating point only through ngspice's transient fallback, so its ss_cold phase
-margin is a weak figure and its common-mode margin was not found. The modulator runs at xin = +0.25
+bench reaches its operating point only through ngspice's transient fallback, and its crossing
+measures find nothing there, so neither OTA1 margin is measured at ss_cold. The modulator runs at xin = +0.25
 and -0.5 are the same runs for the conversion, power and recurrence rows.
 
 ## 3. Set-up and use

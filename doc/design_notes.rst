@@ -86,11 +86,32 @@ are longer than those of an idle machine.
      - 169.9
      - 1059
 
-An earlier tt run of the same deck, with fewer runs beside it, took 784 s at 185 points a cycle.
-Every run is above the 600 s of one ngspice thread that the plan allows, so the run-time fix of
-the design review stays open. The wall time of the whole run is given in section 3.
+The trim_polarity run of the same sign-off run, which ran with fewer runs beside it, took 514 s at
+169 points a cycle, and an earlier tt run took 784 s at 185 points a cycle. The six conversion
+runs are above the 600 s of one ngspice thread that the plan allows, and no run was made on an
+idle machine, so the run-time fix of the design review stays open. The wall time of the whole run is given in section 3.
 
 3. Sign-off wall time
 =====================
 
 WALLTIME
+
+4. Planted faults
+=================
+
+The planted fault wires the summer's d pair to its own side, a sign slip on d. At the typical
+corner it moved the summer_impulse response to 0.40, 1.10, 1.80, 2.49 (impulse error 1.79
+against 0.05). A CMFB that senses outp twice was tried first. With refresh capacitors equal to
+the sense capacitors, the trim_step bench read 310.7 uV a step at tt and 298.1 uV at ff_hot, both
+within the row, and 370.0 uV at ss_cold, a miss, because the CMFB holds outp and the loop still
+integrates through outn. The OTA1 gain sweep found no crossing of +-0.9 V, a failed measure and
+no figure. That slip is therefore caught at one corner only, and it is not the planted fault.
+
+5. Simulation conventions
+=========================
+
+Every MOSFET of the project's own subcircuits carries its drain and source areas and perimeters.
+The sky130_fd_sc_hd cells of clkgen, dac_decoder, trim_dac and the comparator latch are simulated
+as the kit's netlist ships them, which gives no junction areas, so their junction loads are
+missing from every run. Every transient runs with Gear integration and the KLU solver, because
+the trapezoidal rule stepped through latch regeneration (section 1.1).

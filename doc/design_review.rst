@@ -32,22 +32,23 @@ The table below lists every finding with its failing case, severity, fix and cov
      - The d term and the error term each have an fs/2 ping-pong pair in the summer.
      - Bench summer_impulse, row summer_response (impulse response 0.4, 0.5, 0.6, 0.7 after a
        ramp on w, decisions held).
-     - see 3
+     - met at every corner
    * - R2
      - Trim units with fixed top plates inject no net charge, so every code gives the same mean.
      - serious
      - Trim units are switched like Cs (shared top plate to vcmi in phase 1 and to the summing
        node in phase 2, bottom plates stepping).
-     - Bench trim_step, rows trim_code0, trim_code64, trim_code127.
-     - see 3
+     - Bench trim_step (second difference of w at codes 0, 64 and 127), rows trim_lsb and
+       trim_code64.
+     - met at every corner
    * - R3
      - The calibration short left the feed-forward branch on the live input, so OTA1 clipped.
      - serious
      - short gates both the bootstrapped Cs switches and the feed-forward switches off and ties
        both branches to vcm.
-     - Row trim_polarity (short asserted, xin = -0.5). Recorded run make short-check.
-       Calibration bench not built yet.
-     - see 3
+     - Row trim_polarity (short asserted, xin = -0.5). Recorded run ``make short-check``
+       (section 3). Calibration bench not built yet.
+     - circuit part met, calibration part pending
    * - R4
      - OTA1 offset and 1/f noise reach the input 4.2 times larger than at OTA1.
      - serious
@@ -65,7 +66,7 @@ The table below lists every finding with its failing case, severity, fix and cov
      - serious
      - pfet_01v8_lvt input pairs in OTA1 and OTA2.
      - Bench ota_op, rows ota1_tail_headroom and ota2_tail_headroom (at least 0.1 V).
-     - see 3
+     - met at every corner (0.38 V at ss_cold)
    * - R7
      - The loop is unstable above about 0.86 FS.
      - serious
@@ -83,20 +84,20 @@ The table below lists every finding with its failing case, severity, fix and cov
      - serious
      - Each whole-modulator transient is bounded in time points per cycle, and faults aim at
        short benches.
-     - Recorded in the design notes, section on run time.
-     - see 3
+     - Recorded in the design notes, sections on run time and wall time.
+     - pending, runs take 514 s to 1253 s
    * - R10
      - The double integrator's zeros move as the square root of any hold error or finite gain.
      - serious
      - OTA1 DC gain at least 66 dB over +-0.45 V a side, holds within 1.5 fF after extraction.
      - Bench ota1_gain, row ota1_dc_gain. Extracted ratios come with the layout.
-     - see 3
+     - pending, 59.4 dB to 60.9 dB
    * - R11
      - OTA1's output stack lacked headroom at ss_cold with the output common mode at 0.9 V.
      - minor
      - vcm 0.8 V, vrefp 1.2 V and vrefn 0.4 V, low-overdrive output stack.
      - Bench ota1_gain at ss_cold, row ota1_dc_gain.
-     - see 3
+     - pending, 60.9 dB at ss_cold
    * - S1
      - With the c and d branches open, feed-forward and noise coupling still form a first-order
        loop whose sinc2 mean meets the conversion rows, so no row of the plan sees a missing
@@ -105,17 +106,24 @@ The table below lists every finding with its failing case, severity, fix and cov
      - The modulator bench samples x, w, v and y in every cycle and reports the residuals of
        both loop recurrences. The d pair is crossed, so it gives d w[n-1] with d = -0.3.
      - Rows loop_w_recurrence and loop_v_recurrence on the modulator bench at every corner.
-     - see 3
+     - loop_v met, loop_w pending at ss_cold and ff_hot
    * - S2
      - Trim polarity was undefined, and no transistor run ever drove trim or short.
      - serious
      - A higher trim code raises the output mean (code 127 is +19.7 mV at the input).
      - Row trim_polarity: short asserted, xin = -0.5, trim 127, mean +0.0246 FS within 0.01 FS,
        typical corner.
-     - see 3
+     - met (+0.0245 FS)
 
-3. Status
-=========
+3. Recorded runs
+================
 
-The status of each covered finding is the state of its rows in the last sign-off run, recorded
-in the datasheet's table of results. A row that is not met stands in the project's pending list.
+The calibration short was checked outside CI with ``make short-check`` at the typical corner.
+With short asserted and the pins at xin = +0.5, the sinc2 mean was 0.0000 FS, and the plain run
+at xin = 0 also gave 0.0000 FS, so the difference is within the 0.001 FS that the finding asks
+for. Both runs use the same deck as the modulator bench. The finding's calibration part (pins at
++0.5 FS and -0.9 FS during the search) waits for the calibration bench.
+
+The cases S1 and S2 came from the second reading of the plan. The plan's timing table gave the
+d pair as -d w[n-1]; the summer crosses the pair, so it gives d w[n-1] with d = -0.3, and the
+summer_impulse bench would show the opposite sign as h2 = 1.1 in place of 0.5.

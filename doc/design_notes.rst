@@ -56,10 +56,8 @@ restored for this landing.
 
 The whole-modulator transient covers 277.5 clock cycles (20 cycles of start-up, 256 cycles of
 record and the margins). The table below gives its accepted time points per cycle and the
-analysis time that ngspice reported, for the six conversion runs of one `signoff run` with eight
-workers. That run shared the machine's eight cores with six more ngspice runs (two recorded
-calibration-short runs and helper runs), so about fourteen runs were active at once and the times
-are longer than those of an idle machine.
+analysis time that ngspice reported, for the runs of the clean-clone ``.ci/run`` with eight
+workers. Two helper ngspice runs shared the eight cores during that run.
 
 .. list-table::
    :header-rows: 1
@@ -69,32 +67,38 @@ are longer than those of an idle machine.
      - Analysis time (s)
    * - tt, +0.25
      - 172.7
-     - 1117
+     - 637
    * - tt, -0.5
      - 176.4
-     - 1157
+     - 631
    * - ss_cold, +0.25
      - 176.7
-     - 1234
+     - 725
    * - ss_cold, -0.5
      - 182.1
-     - 1253
+     - 724
    * - ff_hot, +0.25
      - 168.5
-     - 1066
+     - 592
    * - ff_hot, -0.5
      - 169.9
-     - 1059
+     - 606
+   * - tt, short, code 127
+     - 168.9
+     - 422
 
-The trim_polarity run of the same sign-off run, which ran with fewer runs beside it, took 514 s at
-169 points a cycle, and an earlier tt run took 784 s at 185 points a cycle. The six conversion
-runs are above the 600 s of one ngspice thread that the plan allows, and no run was made on an
-idle machine, so the run-time fix of the design review stays open. The wall time of the whole run is given in section 3.
+The same runs took 1059 s to 1253 s in an earlier run of the previous revision, when about
+fourteen ngspice runs shared the cores. Only ff_hot at +0.25 and the trim polarity run stay
+within the 600 s of one ngspice thread that the plan allows, so the run-time fix of the design
+review stays open.
 
 3. Sign-off wall time
 =====================
 
-WALLTIME
+The clean-clone ``.ci/run`` (pytest, then ``signoff run signoff/hazel.toml -j 8``, then the
+pending list) took 1027 s of wall time on eight workers, with the two helper runs beside it. An
+earlier run of the previous revision took 1667 s with about six other runs beside it. The run on
+two workers was not made in this session.
 
 4. Planted faults
 =================

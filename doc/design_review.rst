@@ -85,7 +85,7 @@ The table below lists every finding with its failing case, severity, fix and cov
      - Each whole-modulator transient is bounded in time points per cycle, and faults aim at
        short benches.
      - Recorded in the design notes, sections on run time and wall time.
-     - pending, runs take 514 s to 1253 s
+     - pending, runs take 422 s to 725 s in the CI run
    * - R10
      - The double integrator's zeros move as the square root of any hold error or finite gain.
      - serious

@@ -49,8 +49,8 @@ are from the schematic.
 | power at xin = +0.25 (uW) | at most 250 | 116.2 | | | met (stretch 150 met) |
 | settling error after 800 ns (%) | at most 0.1 | 8.9e-6 | 2.44 | 3.9e-5 | pending |
 | startup, time to a valid bitstream (us) | at most 50 | 16.0 | 19.9 | 16.0 | met |
-| ota1_stability, differential phase margin (deg) | at least 60 | 84.0 | not measured | 73.3 | pending |
-| ota1_cm_stability, common-mode phase margin (deg) | at least 45 | 75.6 | not measured | 75.6 | pending |
+| ota1_stability, differential phase margin (deg) | at least 60 | 83.9 | 7.6 | 73.3 | pending |
+| ota1_cm_stability, common-mode phase margin (deg) | at least 45 | 75.6 | 71.3 | 75.6 | met |
 | ota2_stability (deg) | at least 60 | 82.2 | 104.4 | 80.3 | met |
 | ota2_cm_stability (deg) | at least 45 | 64.1 | 55.3 | 64.8 | met |
 | ota1_dc_gain over +-0.45 V a side (dB) | at least 66 | 60.5 | 60.9 | 59.4 | pending |
@@ -63,9 +63,9 @@ are from the schematic.
 | trim_polarity, mean with short, xin = -0.5, code 127 (FS) | 0.0146 to 0.0346 | 0.0245 | | | met |
 | sndr, dynamic_range, offset, model_agreement, logic, flow | as locked | | | | pending, not built |
 
-Where a cell holds two figures, they are for xin = +0.25 and -0.5. At ss_cold the OTA1 loop
-bench reaches its operating point only through ngspice's transient fallback, and its crossing
-measures find nothing there, so neither OTA1 margin is measured at ss_cold. The modulator runs at xin = +0.25
+Where a cell holds two figures, they are for xin = +0.25 and -0.5. At ss_cold OTA1's phase-1
+loop (CI alone in feedback) crosses at 39 MHz with 7.6 deg of margin, which agrees with its
+2.44 % settling miss there. The modulator runs at xin = +0.25
 and -0.5 are the same runs for the conversion, power and recurrence rows.
 
 ## 3. Set-up and use

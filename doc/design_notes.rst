@@ -51,6 +51,15 @@ integrated only 14 mV of a 0.53 V step in the settling bench; that trial was not
 further. The first-cut sizes, with refresh capacitors equal to the sense capacitors, were
 restored for this landing.
 
+1.5 The OTA1 loop bench found no operating point at ss_cold
+------------------------------------------------------------
+
+The loop bench holds OTA1's DC point with linear servos on the summing nodes and the cmfb node.
+At ss_cold Newton left them in a solution with the rails crossed, gmin and source stepping both
+failed, and the crossing measures found nothing. The servos now saturate (tanh), and the bench
+gives figures at every corner. At ss_cold it shows OTA1's phase-1 loop crossing at 39 MHz with
+7.6 deg of margin, which is an open miss of the first cut.
+
 2. Run time
 ===========
 

@@ -9,6 +9,7 @@ import pytest
 
 from hazel import measure
 from hazel.measure import MeasureError
+from ideal_loop import ideal_loop
 
 CASES = Path(__file__).parent / "cases"
 
@@ -195,18 +196,6 @@ def test_settling_rejects_small_step_and_order():
 # Loop recurrences
 # ----------------------------------------------------------------------------
 
-def ideal_loop(x, count, g=2 / 3, c=0.4, d=-0.3):
-    w = np.zeros(count + 1)
-    v = np.zeros(count)
-    y = np.zeros(count)
-    for n in range(count):
-        w_previous = w[n - 1] if n else 0.0
-        v_previous = v[n - 1] if n else 0.0
-        y_previous = y[n - 1] if n else 0.0
-        v[n] = x + (c * w[n] + d * w_previous) / g + (v_previous - y_previous)
-        y[n] = 1.0 if v[n] > 0.5 else (-1.0 if v[n] < -0.5 else 0.0)
-        w[n + 1] = 2 * w[n] - w_previous + g * (x - y[n])
-    return np.full(count, x), w[:count], v, y
 
 
 def test_loop_residuals_zero_for_ideal_loop():

@@ -13,6 +13,7 @@ import numpy as np
 import pytest
 
 from hazel import post
+from ideal_loop import ideal_loop as full_ideal_loop
 
 ROOT   = Path(__file__).resolve().parents[1]
 CASES  = Path(__file__).parent / "cases"
@@ -85,18 +86,9 @@ def sinc2_by_hand(y):
 # modulator
 # ----------------------------------------------------------------------------
 
-def ideal_loop(x, count, g=G, c=0.4, d=-0.3):
-    w = np.zeros(count + 1)
-    v = np.zeros(count)
-    y = np.zeros(count)
-    for n in range(count):
-        w_previous = w[n - 1] if n else 0.0
-        v_previous = v[n - 1] if n else 0.0
-        y_previous = y[n - 1] if n else 0.0
-        v[n] = x + (c * w[n] + d * w_previous) / g + (v_previous - y_previous)
-        y[n] = 1.0 if v[n] > 0.5 else (-1.0 if v[n] < -0.5 else 0.0)
-        w[n + 1] = 2 * w[n] - w_previous + g * (x - y[n])
-    return w[:count], v, y
+def ideal_loop(x, count):
+    _, w, v, y = full_ideal_loop(x, count, g=G)
+    return w, v, y
 
 
 def modulator_record(xin, count=300, x_error=0.0, drop=None, vdd=VDD):

@@ -60,13 +60,26 @@ failed, and the crossing measures found nothing. The servos now saturate (tanh),
 gives figures at every corner. At ss_cold it shows OTA1's phase-1 loop crossing at 39 MHz with
 7.6 deg of margin, which is an open miss of the first cut.
 
+1.6 Transmission gates nearly open at ss_cold
+--------------------------------------------
+
+The shared tgate (nfet 1/0.15, pfet 2/0.15) has an on-resistance of about 278 kohm at 0.8 V at
+ss_cold and 1.62 V, against about 4.6 kohm at tt, measured by hand with a 1 mV drop. Both devices
+are near threshold there. The holds then cannot sample w in one phase, OTA1 sees almost none of
+its phase-1 load and crosses at 20 MHz to 39 MHz, and the settling, loop_w_recurrence and OTA1
+phase-margin rows miss at ss_cold. A gate four times as wide raised the phase-1 margin at ss_cold
+to 50 deg to 61 deg in a hand run on an earlier OTA1. The fix (wider or low-threshold devices at
+the vcm and w nodes) is not in this landing. A retuned OTA1, OTA2, CMFB and bias that meets the
+66 dB gain row at every corner in its own benches was also made, but it has not been run in the
+modulator and is not in this landing either.
+
 2. Run time
 ===========
 
 The whole-modulator transient covers 277.5 clock cycles (20 cycles of start-up, 256 cycles of
 record and the margins). The table below gives its accepted time points per cycle and the
-analysis time that ngspice reported, for the runs of the clean-clone ``.ci/run`` with eight
-workers. Two helper ngspice runs shared the eight cores during that run.
+analysis time that ngspice reported, for the runs of a clean-clone ``.ci/run`` with eight workers,
+during which two helper ngspice runs shared the eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -104,10 +117,11 @@ review stays open.
 3. Sign-off wall time
 =====================
 
-The clean-clone ``.ci/run`` (pytest, then ``signoff run signoff/hazel.toml -j 8``, then the
-pending list) took 1027 s of wall time on eight workers, with the two helper runs beside it. An
-earlier run of the previous revision took 1667 s with about six other runs beside it. The run on
-two workers was not made in this session.
+The clean-clone ``.ci/run`` of this revision (pytest, then ``signoff run signoff/hazel.toml -j 8``,
+then the pending list) took 882 s of wall time on eight workers. The run before it, which differed
+only in the OTA1 loop bench, took 1027 s with two helper runs beside it, and an earlier revision
+took 1667 s with about six other runs beside it. The run on two workers was not made in this
+session.
 
 4. Planted faults
 =================

@@ -3,15 +3,17 @@
 Hazel-Sigma is a fully differential switched-capacitor delta-sigma modulator on SKY130 for the
 diagnostics monitor of a 1.8 V optical transceiver. It samples at 512 kHz with an oversampling
 ratio of 64 (4 kHz band), converts 0.8 V differential full scale (FS) into a three-level
-bitstream, and trims its own input offset at start-up through a 7-bit charge-injection DAC. The
+bitstream, and carries a 7-bit charge-injection trim of its input offset for the start-up
+calibration. The
 loop is a single low-distortion loop with noise coupling. One OTA realises the double integrator
 H(z) = (0.4z^-1 - 0.3z^-2)/(1 - 2z^-1 + z^-2), and a second OTA sums the feed-forward input, the
 loop-filter numerator and the delayed quantization error ahead of the quantizer, which gives
 NTF(z) = (1 - z^-1)^3/(1 - 1.6z^-1 + 0.7z^-2).
 
-This is the first cut: every block is drawn as transistors (schematic), the whole modulator
-converts at the typical corner in CI, and every locked row has a bench. The behavioural model,
-the calibration logic and the layout of the core come later and are listed in `signoff/pending`.
+This is the first cut. Every block is built as transistors (schematic), the whole modulator
+converts DC inputs at every corner in CI, and every locked row on the circuit has a bench. The
+behavioural model, the calibration logic and the layout of the core come later and are listed in
+`signoff/pending`.
 
 ## 1. Block diagram
 
@@ -33,13 +35,11 @@ the calibration logic and the layout of the core come later and are listed in `s
 
 ## 2. Results
 
-The table below gives each figure with the run that made it. All figures come from the schematic
-(transistor netlists with junction areas and estimated wire loads); none comes from the model
-or from an extracted layout yet.
-
 The figures below come from one `signoff run signoff/hazel.toml` of this revision in a clean
-clone, at the corners tt, ss_cold and ff_hot, with the benches named in `signoff/hazel.toml`. All
-are from the schematic.
+clone, at the corners tt, ss_cold and ff_hot, with the benches named in `signoff/hazel.toml`.
+All come from the schematic (transistor netlists with junction areas and estimated wire loads,
+the standard cells as the kit ships them); none comes from the model or from an extracted
+layout yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|

@@ -61,7 +61,7 @@ gives figures at every corner. At ss_cold it shows OTA1's phase-1 loop crossing 
 7.6 deg of margin, which is an open miss of the first cut.
 
 1.6 Transmission gates nearly open at ss_cold
---------------------------------------------
+---------------------------------------------
 
 The shared tgate (nfet 1/0.15, pfet 2/0.15) has an on-resistance of about 278 kohm at 0.8 V at
 ss_cold and 1.62 V, against about 4.6 kohm at tt, measured by hand with a 1 mV drop. Both devices

@@ -45,7 +45,7 @@ layout yet.
 |---|---|---|---|---|---|
 | conversion, error at xin = +0.25 (FS) | within 0.02 | 0.0000 | +0.0015 | -0.0002 | met |
 | conversion, error at xin = -0.5 (FS) | within 0.02 | -0.0001 | -0.0008 | +0.0003 | met |
-| conversion_typical (FS) | within 0.02 | -0.0001, 0.0000 | | | met |
+| conversion_typical (FS) | within 0.02 | 0.0000, -0.0001 | | | met |
 | power at xin = +0.25 (uW) | at most 250 | 116.2 | | | met (stretch 150 met) |
 | settling error after 800 ns (%) | at most 0.1 | 8.9e-6 | 2.44 | 3.9e-5 | pending |
 | startup, time to a valid bitstream (us) | at most 50 | 16.0 | 19.9 | 16.0 | met |

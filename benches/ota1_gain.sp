@@ -18,7 +18,8 @@ OTA1 incremental DC gain over the output swing
 * ----------------------------------------------------------------------------
 
 * Every node starts discharged (uic) and the CMFB is clocked throughout. The differential output
-* is read once a cycle, late in phase 1, so the switching ripple drops out of the increments.
+* and input are read once a cycle, late in phase 1, so the switching ripple drops out of the
+* increments.
 .param tstart  = 80u
 .param tsettle = 380u
 .param tend    = 1.38m
@@ -53,7 +54,9 @@ Rph2b  ph2bx ph2b  100
 Xbias  ibias vbp vbpc vbnc vbn vdd 0 bias
 Xota   inp inn outp outn cmfb vbp vbpc vbnc vbn vdd 0 ota1
 Xcmfb  outp outn vcm vbn cmfb ph1 ph1b ph2 ph2b vdd 0 cmfb
-* light load keeps the OTA's own pole well above the servo, so the sweep stays quasi-static
+* CI from each output back to the opposite gate, as in the integrator
+Cfp    outp  inn   1.5p
+Cfn    outn  inp   1.5p
 Clp    outp  vcmi  250f
 Cln    outn  vcmi  250f
 
@@ -61,22 +64,23 @@ Cln    outn  vcmi  250f
 * Input servo
 * ----------------------------------------------------------------------------
 
-* The servo integrates the gap between the target and the differential output into the
-* differential input, about 3 kHz of crossover, far below the OTA's own pole. The target
-* moves to -1.05 V, then ramps to +1.05 V over 1 ms.
+* The amplifier works in closed loop through CI, so each CMFB refresh settles within its phase,
+* as it does in the integrator. Read open, the switched refresh capacitors load each output like
+* about 9 Mohm, a load that the integrator never sees at the end of a phase. The servo drives
+* the gates through 10 Mohm, and the gain is read against the gate difference. The target moves
+* to -1.05 V, then ramps to +1.05 V over 1 ms.
 Vtgt   tgt   0     pwl(0 0 {tstart} 0 {tsettle} -1.05 {tend} 1.05)
-Gsrv   0     vi    value = {(time > {tstart} ? 10 : 0)*(v(tgt)-v(outp)+v(outn))}
-Csrv   vi    0     1
+Bsrv   vi    0     v = 0.5*tanh(4*(v(tgt)-v(outp)+v(outn)))
 Einp   inpx  0     value = {v(vcmi)+0.5*v(vi)}
 Einn   innx  0     value = {v(vcmi)-0.5*v(vi)}
-Rinp   inpx  inp   1k
-Rinn   innx  inn   1k
+Rinp   inpx  inp   10Meg
+Rinn   innx  inn   10Meg
 
 .control
 tran 1953.125n 1.38m 950n 50n uic
 let vod = v(outp)-v(outn)
 let vcmo = 0.5*(v(outp)+v(outn))
-let vin = v(vi)
+let vin = v(inp)-v(inn)
 linearize vod vin vcmo
 meas tran tlo when vod=-0.9 rise=last
 meas tran thi when vod=0.9 rise=last

@@ -362,3 +362,27 @@ def test_trim_step_failures(tmp_path, monkeypatch, capsys):
     write_wrdata(tmp_path / "trim_64.dat", trim_record(0.0, count=8))
     status, _, error = run_post("trim_step", tmp_path, monkeypatch, capsys)
     assert status != 0 and "too few" in error
+
+
+# ----------------------------------------------------------------------------
+# offset
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("d2", [-3.1e-3, 2.4e-3])
+def test_offset_input_referred(tmp_path, monkeypatch, capsys, d2):
+    write_wrdata(tmp_path / "offset.dat", trim_record(d2))
+    status, figures, _ = run_post("offset", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert figures["d2w_mv"] == pytest.approx(d2 * 1e3, abs=1e-5)
+    assert figures["offset_mv"] == pytest.approx(d2 / G * 1e3, abs=1e-5)
+
+
+def test_offset_failures(tmp_path, monkeypatch, capsys):
+    status, _, error = run_post("offset", tmp_path, monkeypatch, capsys)
+    assert status != 0 and "offset.dat" in error
+    write_wrdata(tmp_path / "offset.dat", trim_record(1e-3, count=8))
+    status, _, error = run_post("offset", tmp_path, monkeypatch, capsys)
+    assert status != 0 and "too few" in error
+    (tmp_path / "offset.dat").write_text("time clk wp wn\n0 0 0.8\n")
+    status, _, error = run_post("offset", tmp_path, monkeypatch, capsys)
+    assert status != 0

@@ -7,6 +7,7 @@
 .include caps_int1.spice
 .include bootstrap_switch.spice
 .include tgate.spice
+.include tgate_small.spice
 .include nswitch.spice
 .include trim_dac.spice
 
@@ -107,7 +108,7 @@ Xtrim t0 t1 t2 t3 t4 t5 t6 s1p s1n vcmi ph1 ph1b ph1e ph1eb ph2 ph2b
 
 Xclp    s1p     vcmi clr        vss nswitch
 Xcln    s1n     vcmi clr        vss nswitch
-Xclw wp  wn   clr clrb vdd vss tgate
+Xclw wp  wn   clr clrb vdd vss tgate_small
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -5,6 +5,7 @@
 .include ota2.spice
 .include cmfb.spice
 .include tgate.spice
+.include tgate_small.spice
 .include nswitch.spice
 
 * op - on carries v/2. s2p is the summing node whose Cf goes to op.
@@ -28,7 +29,7 @@ XCfn s2n on sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ Cf 250 fF
 * Reset keeps the summing nodes at vcmi and shorts the outputs, so OTA2 never rails.
 Xrsp    s2p     vcmi ph2        vss nswitch
 Xrsn    s2n     vcmi ph2        vss nswitch
-Xrso op  on   ph2 ph2b vdd vss tgate
+Xrso op  on   ph2 ph2b vdd vss tgate_small
 
 * ----------------------------------------------------------------------------
 * Feed-forward of x, Cff = Cf/2, crossed
@@ -37,12 +38,12 @@ Xrso op  on   ph2 ph2b vdd vss tgate
 XCffp ffp_t ffp_b sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ 125 fF, x/2 at the output
 XCffn ffn_t ffn_b sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ 125 fF
 
-Xffbp1 ffp_b inp  ph1s ph1sb vdd vss tgate
-Xffbn1 ffn_b inn  ph1s ph1sb vdd vss tgate
-Xffbp2 ffp_b vcm  ph2  ph2b  vdd vss tgate
-Xffbn2 ffn_b vcm  ph2  ph2b  vdd vss tgate
-Xffbpz ffp_b vcm  ph1z ph1zb vdd vss tgate
-Xffbnz ffn_b vcm  ph1z ph1zb vdd vss tgate
+Xffbp1 ffp_b inp  ph1s ph1sb vdd vss tgate_small
+Xffbn1 ffn_b inn  ph1s ph1sb vdd vss tgate_small
+Xffbp2 ffp_b vcm  ph2  ph2b  vdd vss tgate_small
+Xffbn2 ffn_b vcm  ph2  ph2b  vdd vss tgate_small
+Xffbpz ffp_b vcm  ph1z ph1zb vdd vss tgate_small
+Xffbnz ffn_b vcm  ph1z ph1zb vdd vss tgate_small
 Xfftp2  ffp_t   vcmi ph2e       vss nswitch
 Xfftn2  ffn_t   vcmi ph2e       vss nswitch
 Xfftp1  ffp_t   s2n  ph1        vss nswitch
@@ -55,10 +56,10 @@ Xfftn1  ffn_t   s2p  ph1        vss nswitch
 XCcp ccp_t ccp_b sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF = c/g x Cf/2
 XCcn ccn_t ccn_b sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
 
-Xcbp1 ccp_b wp   ph1  ph1b  vdd vss tgate
-Xcbn1 ccn_b wn   ph1  ph1b  vdd vss tgate
-Xcbp2 ccp_b vcm  ph2  ph2b  vdd vss tgate
-Xcbn2 ccn_b vcm  ph2  ph2b  vdd vss tgate
+Xcbp1 ccp_b wp   ph1  ph1b  vdd vss tgate_small
+Xcbn1 ccn_b wn   ph1  ph1b  vdd vss tgate_small
+Xcbp2 ccp_b vcm  ph2  ph2b  vdd vss tgate_small
+Xcbn2 ccn_b vcm  ph2  ph2b  vdd vss tgate_small
 Xctp2   ccp_t   vcmi ph2e       vss nswitch
 Xctn2   ccn_t   vcmi ph2e       vss nswitch
 Xctp1   ccp_t   s2n  ph1        vss nswitch
@@ -74,21 +75,21 @@ XCdan cdan_t cdan_b sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15 $ 56.25 fF
 XCdbp cdbp_t cdbp_b sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15 $ 56.25 fF
 XCdbn cdbn_t cdbn_b sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15 $ 56.25 fF
 
-Xdabp1 cdap_b wp   p1a  p1ab  vdd vss tgate
-Xdabn1 cdan_b wn   p1a  p1ab  vdd vss tgate
+Xdabp1 cdap_b wp   p1a  p1ab  vdd vss tgate_small
+Xdabn1 cdan_b wn   p1a  p1ab  vdd vss tgate_small
 Xdatp1  cdap_t  vcmi p1ae       vss nswitch
 Xdatn1  cdan_t  vcmi p1ae       vss nswitch
-Xdabp2 cdap_b vcm  p1b  p1bb  vdd vss tgate
-Xdabn2 cdan_b vcm  p1b  p1bb  vdd vss tgate
+Xdabp2 cdap_b vcm  p1b  p1bb  vdd vss tgate_small
+Xdabn2 cdan_b vcm  p1b  p1bb  vdd vss tgate_small
 Xdatp2  cdap_t  s2n  p1b        vss nswitch
 Xdatn2  cdan_t  s2p  p1b        vss nswitch
 
-Xdbbp1 cdbp_b wp   p1b  p1bb  vdd vss tgate
-Xdbbn1 cdbn_b wn   p1b  p1bb  vdd vss tgate
+Xdbbp1 cdbp_b wp   p1b  p1bb  vdd vss tgate_small
+Xdbbn1 cdbn_b wn   p1b  p1bb  vdd vss tgate_small
 Xdbtp1  cdbp_t  vcmi p1be       vss nswitch
 Xdbtn1  cdbn_t  vcmi p1be       vss nswitch
-Xdbbp2 cdbp_b vcm  p1a  p1ab  vdd vss tgate
-Xdbbn2 cdbn_b vcm  p1a  p1ab  vdd vss tgate
+Xdbbp2 cdbp_b vcm  p1a  p1ab  vdd vss tgate_small
+Xdbbn2 cdbn_b vcm  p1a  p1ab  vdd vss tgate_small
 Xdbtp2  cdbp_t  s2n  p1a        vss nswitch
 Xdbtn2  cdbn_t  s2p  p1a        vss nswitch
 
@@ -102,21 +103,21 @@ XCean cean_t cean_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF
 XCebp cebp_t cebp_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF
 XCebn cebn_t cebn_b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 250 fF
 
-Xeabp1 ceap_b op   p1a  p1ab  vdd vss tgate
-Xeabn1 cean_b on   p1a  p1ab  vdd vss tgate
+Xeabp1 ceap_b op   p1a  p1ab  vdd vss tgate_small
+Xeabn1 cean_b on   p1a  p1ab  vdd vss tgate_small
 Xeatp1  ceap_t  vcmi p1ae       vss nswitch
 Xeatn1  cean_t  vcmi p1ae       vss nswitch
-Xeabp2 ceap_b vcm  p1b  p1bb  vdd vss tgate
-Xeabn2 cean_b vcm  p1b  p1bb  vdd vss tgate
+Xeabp2 ceap_b vcm  p1b  p1bb  vdd vss tgate_small
+Xeabn2 cean_b vcm  p1b  p1bb  vdd vss tgate_small
 Xeatp2  ceap_t  s2p  p1b        vss nswitch
 Xeatn2  cean_t  s2n  p1b        vss nswitch
 
-Xebbp1 cebp_b op   p1b  p1bb  vdd vss tgate
-Xebbn1 cebn_b on   p1b  p1bb  vdd vss tgate
+Xebbp1 cebp_b op   p1b  p1bb  vdd vss tgate_small
+Xebbn1 cebn_b on   p1b  p1bb  vdd vss tgate_small
 Xebtp1  cebp_t  vcmi p1be       vss nswitch
 Xebtn1  cebn_t  vcmi p1be       vss nswitch
-Xebbp2 cebp_b vcm  p1a  p1ab  vdd vss tgate
-Xebbn2 cebn_b vcm  p1a  p1ab  vdd vss tgate
+Xebbp2 cebp_b vcm  p1a  p1ab  vdd vss tgate_small
+Xebbn2 cebn_b vcm  p1a  p1ab  vdd vss tgate_small
 Xebtp2  cebp_t  s2p  p1a        vss nswitch
 Xebtn2  cebn_t  s2n  p1a        vss nswitch
 
@@ -130,12 +131,12 @@ Xebtn2  cebn_t  s2n  p1a        vss nswitch
 XCyp cyp_t cyp_b sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ 125 fF = Cf/2 against the 0.4 V reference step
 XCyn cyn_t cyn_b sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ 125 fF
 
-Xybpp cyp_b vrefp d1p  d1pb  vdd vss tgate
-Xybpn cyn_b vrefn d1p  d1pb  vdd vss tgate
-Xybnp cyp_b vrefn d1n  d1nb  vdd vss tgate
-Xybnn cyn_b vrefp d1n  d1nb  vdd vss tgate
-Xybzp cyp_b vcm   d1z  d1zb  vdd vss tgate
-Xybzn cyn_b vcm   d1z  d1zb  vdd vss tgate
+Xybpp cyp_b vrefp d1p  d1pb  vdd vss tgate_small
+Xybpn cyn_b vrefn d1p  d1pb  vdd vss tgate_small
+Xybnp cyp_b vrefn d1n  d1nb  vdd vss tgate_small
+Xybnn cyn_b vrefp d1n  d1nb  vdd vss tgate_small
+Xybzp cyp_b vcm   d1z  d1zb  vdd vss tgate_small
+Xybzn cyn_b vcm   d1z  d1zb  vdd vss tgate_small
 Xytp2   cyp_t   vcmi ph2e       vss nswitch
 Xytn2   cyn_t   vcmi ph2e       vss nswitch
 Xytp1   cyp_t   s2p  ph1e       vss nswitch

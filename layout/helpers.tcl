@@ -1,0 +1,173 @@
+# ============================================================================
+# helpers.tcl             Shapes, vias and device cells in microns
+# ============================================================================
+
+proc on_grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc rect_box {x1 y1 x2 y2} {
+    set xa [on_grid [expr {min($x1, $x2)}]]
+    set xb [on_grid [expr {max($x1, $x2)}]]
+    set ya [on_grid [expr {min($y1, $y2)}]]
+    set yb [on_grid [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    rect_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc centred {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+proc label_at {net layer x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $net FreeSans 0.3um 0 0 0 c $layer
+    port make
+}
+
+# ----------------------------------------------------------------------------
+# Vias
+# ----------------------------------------------------------------------------
+
+# Each via is the contact type at its minimum size, with the metals grown by
+# the one-direction overlap that the contact type does not carry.
+proc via1 {x y} {
+    centred metal1 $x $y 0.26 0.32
+    centred metal2 $x $y 0.32 0.26
+    centred via1   $x $y 0.26 0.26
+}
+
+proc via2 {x y} {
+    centred metal2 $x $y 0.28 0.38
+    centred metal3 $x $y 0.34 0.34
+    centred via2   $x $y 0.28 0.28
+}
+
+proc via3 {x y} {
+    centred metal3 $x $y 0.32 0.38
+    centred metal4 $x $y 0.34 0.34
+    centred via3   $x $y 0.32 0.32
+}
+
+proc via4 {x y} {
+    centred metal5 $x $y 1.42 1.42
+    centred via4   $x $y 1.18 1.18
+}
+
+# ----------------------------------------------------------------------------
+# Kit device cells
+# ----------------------------------------------------------------------------
+
+proc begin_cell {cell} {
+    global block_cell
+    set block_cell $cell
+    load $cell -force
+}
+
+# Draws one kit device into its own cell, centred on the origin, and returns
+# to the block.  The generators always draw at the origin of the edit cell.
+proc device_cell {cell device parameters} {
+    global block_cell
+    load $cell -force
+    box values 0 0 0 0
+    set defaults [sky130::${device}_defaults]
+    sky130::${device}_draw [dict merge $defaults $parameters]
+    load $block_cell
+}
+
+# Extent {x1 y1 x2 y2} of a layer in the edit cell, within a window in microns
+proc layer_extent {layer x1 y1 x2 y2} {
+    set scale [cif scale out]
+    rect_box $x1 $y1 $x2 $y2
+    select clear
+    select area $layer
+    set extent {}
+    foreach value [select bbox] {
+        lappend extent [expr {$value * $scale}]
+    }
+    select clear
+    return $extent
+}
+
+# A MOSFET cell with its gate contact on one side ("top" or "bottom"), and
+# the pin geometry that routing needs, relative to the cell origin:
+# gate_y, the gate pad centre; drain_x and source_x, the diffusion strips;
+# strip_y1 and strip_y2, their extent; ring_y1, ring_y2 and ring_x, the
+# guard ring's extent and side centre.
+proc mos_cell {cell device w l gate_side parameters} {
+    global block_cell
+    set top [expr {$gate_side eq "top"}]
+    device_cell $cell $device [dict merge \
+        [list w $w l $l nf 1 m 1 guard 1 topc $top botc [expr {!$top}]] $parameters]
+    load $cell
+    set strip_x [expr {$l / 2.0 + 0.145}]
+    if {$top} {
+        set pad [layer_extent metal1 -0.05 0.0 0.05 20.0]
+    } else {
+        set pad [layer_extent metal1 -0.05 -20.0 0.05 0.0]
+    }
+    set strip [layer_extent metal1 [expr {$strip_x - 0.01}] -20.0 [expr {$strip_x + 0.01}] 20.0]
+    set ring  [layer_extent psd,psc,nsd,nsc -0.01 -20.0 0.01 20.0]
+    set side  [layer_extent psd,psc,nsd,nsc 0.0 -0.01 20.0 0.01]
+    load $block_cell
+    return [dict create \
+        gate_y   [expr {([lindex $pad 1] + [lindex $pad 3]) / 2.0}] \
+        drain_x  [expr {-$strip_x}] \
+        source_x $strip_x \
+        strip_y1 [lindex $strip 1] \
+        strip_y2 [lindex $strip 3] \
+        ring_y1  [lindex $ring 1] \
+        ring_y2  [lindex $ring 3] \
+        ring_x   [expr {[lindex $side 2] - 0.085}]]
+}
+
+# A MIM capacitor cell, with cap_x, the capacitor's centre relative to the
+# cell origin, and the half width and height of its bottom plate.
+proc capacitor_cell {cell device w l} {
+    global block_cell
+    device_cell $cell $device [list w $w l $l nx 1 ny 1]
+    load $cell
+    set plate [layer_extent metal3 -50.0 -50.0 50.0 50.0]
+    set cap   [layer_extent mimcap -50.0 -50.0 50.0 50.0]
+    load $block_cell
+    return [dict create \
+        cap_x       [expr {([lindex $cap 0] + [lindex $cap 2]) / 2.0}] \
+        half_width  [expr {([lindex $plate 2] - [lindex $plate 0]) / 2.0}] \
+        half_height [expr {([lindex $plate 3] - [lindex $plate 1]) / 2.0}]]
+}
+
+proc place {cell x y {orientation ""}} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    if {$orientation eq ""} {
+        getcell $cell child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $cell $orientation child 0 0 parent ${x}um ${y}um
+    }
+}
+
+# Ring between an inner and an outer box, each {left bottom right top}, with
+# its edges pulled in by inset.
+proc ring {layer inner outer inset} {
+    lassign $inner il ib ir it
+    lassign $outer ol ob or ot
+    set il [expr {$il - $inset}]
+    set ib [expr {$ib - $inset}]
+    set ir [expr {$ir + $inset}]
+    set it [expr {$it + $inset}]
+    set ol [expr {$ol + $inset}]
+    set ob [expr {$ob + $inset}]
+    set or [expr {$or - $inset}]
+    set ot [expr {$ot - $inset}]
+    rect $layer $ol $ob $or $ib
+    rect $layer $ol $it $or $ot
+    rect $layer $ol $ib $il $it
+    rect $layer $ir $ib $or $it
+}

@@ -7,17 +7,29 @@ CORNER  ?= tt
 BENCH   ?= modulator
 JOBS    ?= $(shell nproc)
 PYTHON  ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := caps_int1 bootstrap_switch
 
-.PHONY: all modulator bench test pytest signoff pending short-check overload-check clean
+.PHONY: all layout picture modulator bench test pytest signoff pending short-check overload-check clean
 
 # whole modulator at the typical corner
 all: modulator
 
-modulator:
+# drawn core, GDS in build/layout
+layout:
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@for cell in $(DRAWN); do test -s build/layout/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; done
+
+# picture of the drawn core, committed as doc/core.png
+picture: layout
+	klayout -zz -r layout/render.py -rd gds="$(DRAWN:%=build/layout/%.gds)" -rd png=doc/core.png
+
+modulator: layout
 	signoff sim $(CONFIG) modulator --corner tt -j $(JOBS) --out build/make/modulator
 
 # one bench at one corner, e.g. make bench BENCH=settling CORNER=ss_cold
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -j $(JOBS) --out build/make/$(BENCH)-$(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -29,7 +41,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
@@ -45,7 +57,7 @@ pending:
 # ----------------------------------------------------------------------------
 
 # calibration short at xin = 0.5 against the plain xin = 0 mean
-short-check:
+short-check: layout
 	signoff sim $(CONFIG) modulator --corner tt -j 2 --at xin=0.5 --at short=1 --at trim=64 --out build/make/short-on
 	signoff sim $(CONFIG) modulator --corner tt -j 2 --at xin=0 --at short=0 --at trim=64 --out build/make/short-ref
 	$(PYTHON) -m hazel.short_check build/make/short-on build/make/short-ref

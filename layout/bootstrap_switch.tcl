@@ -8,18 +8,18 @@
 
 # name, width, drain, gate, source, as in the schematic
 set boot_nfets {
+    mof 1.0  mid  clkb vss
+    moc 1.0  gate vdd  mid
     msw 4.0  in   gate out
     min 1.0  in   gate bot
     mpf 0.42 pg   gate bot
     mps 0.42 pg   clk  bot
     mbg 1.0  bot  clkb vss
-    mof 1.0  mid  clkb vss
-    moc 1.0  gate vdd  mid
 }
 set boot_pfets {
-    mch 1.0  top  gate vdd
-    mtg 2.0  top  pg   gate
     mpu 0.42 pg   clk  vdd
+    mtg 2.0  top  pg   gate
+    mch 1.0  top  gate vdd
 }
 
 # Horizontal metal2 tracks, listed outwards from the rows they serve
@@ -54,8 +54,8 @@ proc draw_bootstrap_switch {} {
     set index 0
     foreach {name w drain gate source} $boot_nfets {
         set extra {}
-        if {$name eq "msw"} {set extra {viagl 100}}
-        if {$name eq "moc"} {set extra {viagr 100}}
+        if {$name eq "mof"} {set extra {viagl 100}}
+        if {$name eq "mbg"} {set extra {viagr 100}}
         set pins [mos_cell bootstrap_switch_$name sky130_fd_pr__nfet_01v8 $w 0.15 top $extra]
         dict set devices $name [dict merge $pins [list x [expr {$index * $boot_pitch}] \
             y 0.0 drain $drain gate $gate source $source row n]]
@@ -64,11 +64,11 @@ proc draw_bootstrap_switch {} {
     set index 0
     foreach {name w drain gate source} $boot_pfets {
         set extra {}
-        if {$name eq "mch"} {set extra {viagl 100}}
-        if {$name eq "mpu"} {set extra {viagr 100}}
+        if {$name eq "mpu"} {set extra {viagl 100}}
+        if {$name eq "mch"} {set extra {viagr 100}}
         set pins [mos_cell bootstrap_switch_$name sky130_fd_pr__pfet_01v8 $w 0.15 bottom $extra]
         # mpu sits in its own well, tied to vdd rather than to the boosted top
-        set x [expr {$boot_pitch / 2.0 + $index * $boot_pitch + ($name eq "mpu" ? 3.4 - $boot_pitch : 0.0)}]
+        set x [expr {$boot_pitch / 2.0 + $index * $boot_pitch + ($name eq "mpu" ? 0.0 : 3.4 - $boot_pitch)}]
         dict set devices $name [dict merge $pins [list x $x drain $drain gate $gate \
             source $source row p]]
         incr index
@@ -115,6 +115,7 @@ proc draw_bootstrap_switch {} {
 
     # devices and their lines to the tracks
     set right 0.0
+    set reach {}
     dict for {name pins} $devices {
         set x [dict get $pins x]
         set y [dict get $pins y]
@@ -128,16 +129,18 @@ proc draw_bootstrap_switch {} {
             set end [expr {$outward eq "bottom" ? $y + [dict get $pins strip_y2] : $y + [dict get $pins strip_y1]}]
             boot_line $line_x $track $end
             via1 $line_x $track
+            dict lappend reach "$outward $net" $line_x
         }
         set net   [dict get $pins gate]
         set track [dict get $tracks middle $net]
         set gate_y [expr {$y + [dict get $pins gate_y]}]
         boot_line $x $track $gate_y
         via1 $x $track
+        dict lappend reach "middle $net" $x
     }
 
     # guard rings: nmos to vss, the boosted pmos pair to top, mpu to vdd
-    foreach {name side net} {msw -1 vss moc 1 vss mch -1 top mpu 1 vdd} {
+    foreach {name side net} {mof -1 vss mbg 1 vss mpu -1 vdd mch 1 top} {
         set pins [dict get $devices $name]
         set x [expr {[dict get $pins x] + $side * [dict get $pins ring_x]}]
         set y [dict get $pins y]
@@ -145,6 +148,7 @@ proc draw_bootstrap_switch {} {
         set track [dict get $tracks $outward $net]
         boot_line $x $track $y
         via1 $x $track
+        dict lappend reach "$outward $net" $x
     }
 
     # boost capacitor to the right, top plate up to top, bottom plate down to bot
@@ -160,28 +164,38 @@ proc draw_bootstrap_switch {} {
     centred metal3 $plate_x $top_track 0.6 0.6
     rect metal3 [expr {$plate_x - 0.5}] $bot_track [expr {$plate_x + 0.5}] $cap_y
     via2 $plate_x $bot_track
+    dict lappend reach "top top" $plate_x
+    dict lappend reach "bottom bot" $plate_x
 
-    # tracks, with risers on metal3 at the left for nets in more than one channel
-    set left [expr {-$boot_pitch / 2.0 - 1.0}]
+    # Nets in more than one channel rise on metal3 near the middle of their
+    # connections, at least 0.8 apart, and each track spans its connections.
     set riser_x {}
-    set labelled {}
-    set index 0
+    set previous -100.0
     foreach net $boot_risers {
-        dict set riser_x $net [expr {$left - 0.6 - 0.8 * $index}]
-        incr index
+        set xs {}
+        dict for {key values} $reach {
+            if {[lindex $key 1] eq $net} {lappend xs {*}$values}
+        }
+        set x [on_grid [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0 + 0.4}]]
+        set x [expr {max($x, $previous + 0.8)}]
+        dict set riser_x $net $x
+        set previous $x
     }
+    set labelled {}
     set spans {}
     dict for {channel nets} $tracks {
         dict for {net y} $nets {
-            set start [expr {[dict exists $riser_x $net] ? [dict get $riser_x $net] - 0.2 : $left}]
-            set end   [expr {$net in {top bot} ? $plate_x + 0.3 : $right}]
-            rect metal2 $start [expr {$y - $boot_track / 2.0}] $end [expr {$y + $boot_track / 2.0}]
+            set xs [dict get $reach "$channel $net"]
             if {[dict exists $riser_x $net]} {
+                lappend xs [dict get $riser_x $net]
                 via2 [dict get $riser_x $net] $y
                 dict lappend spans $net $y
             }
+            set start [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+            set end   [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+            rect metal2 $start [expr {$y - $boot_track / 2.0}] $end [expr {$y + $boot_track / 2.0}]
             if {$net in $boot_ports && ![dict exists $labelled $net]} {
-                label_at $net metal2 [expr {$end - 0.2}] $y
+                label_at $net metal2 [expr {($start + $end) / 2.0}] $y
                 dict set labelled $net 1
             }
         }

@@ -20,13 +20,15 @@ set caps_bus_order {csp csn cip cin ch1p ch1n ch2ap ch2an ch2bp ch2bn}
 
 # Nets of each column's tracks, from the left of a column drawn as generated.
 # The last top track lies nearest the plate edge beside the bottom-plate
-# contact, where it couples most to its own bottom plate, so Cs takes it
-# wherever a column holds Cs.
+# contact and couples most to its own bottom plate, so Cs takes it where a
+# column holds Cs and CI elsewhere.  Columns 4 to 6 list the p/n mirror of
+# columns 3 to 1, because neighbouring tracks couple along the whole column
+# and an unmirrored order gave the two summing nodes unequal loads.
 set caps_slots {
     1 {vss   ch2bp ch2bn}
     2 {ch2ap cip   ch2bp ch2an cin  }
     3 {ch1p  cip   ch1n  csn   csp}
-    4 {ch1n  ch1p  cin   csp   csn}
+    4 {ch1n  cin   ch1p  csp   csn}
     5 {ch2an cin   ch2bn ch2ap cip  }
     6 {vss   ch2bn ch2bp}
 }
@@ -99,9 +101,9 @@ proc draw_caps_int1 {} {
                           [expr {$array_right + $row_gap + $shield_width}] \
                           [expr {$array_top + $row_gap + $shield_width}]]
     lassign $shield_out outer_left outer_bottom outer_right outer_top
-    set top_bus_y    [expr {$outer_top + 1.7}]
-    set bottom_bus_y [expr {$outer_bottom - 1.3}]
-    set left         [expr {$outer_left - 4.0}]
+    set top_bus_y    [expr {$outer_top - 0.395 + 0.4 + 0.3 + 0.4 + 0.7}]
+    set bottom_bus_y [expr {$outer_bottom - 0.4 - 0.3 - 0.3 - 0.3}]
+    set left         [expr {$outer_left - 2.0}]
     set right        [expr {$outer_right + 1.0}]
 
     # units
@@ -119,28 +121,44 @@ proc draw_caps_int1 {} {
                        [expr {$outer_right - 1.0}] [expr {$outer_top - 1.0}]] {
         via3 $x $y
     }
-    set strap_x [expr {$outer_left + $shield_width / 2.0}]
 
-    # top-plate buses on metal4 above the array, bottom-plate buses on metal3 below
+    # Top-plate buses on metal4 above the array, bottom-plate buses on metal3
+    # below.  A vss line runs between every two buses and a comb at the left
+    # joins the lines to the ring, so each bus sees the same load to vss.
+    set comb [expr {$left - 1.5}]
     set top_buses {}
-    set index 0
+    set y $top_bus_y
+    set shield [expr {$y - 0.7 - 0.4 - 0.15}]
+    rect metal4 [expr {$comb - 0.2}] [expr {$shield - 0.15}] $right [expr {$shield + 0.15}]
     foreach name $caps_bus_order {
-        set y [expr {$top_bus_y + 2.0 * $index}]
         dict set top_buses $name $y
         rect metal4 $left [expr {$y - 0.7}] $right [expr {$y + 0.7}]
         label_at ${name}_t metal4 [expr {$left + 0.7}] $y
-        incr index
+        set shield [expr {$y + 0.7 + 0.4 + 0.15}]
+        rect metal4 [expr {$comb - 0.2}] [expr {$shield - 0.15}] $right [expr {$shield + 0.15}]
+        set y [expr {$shield + 0.15 + 0.4 + 0.7}]
     }
+    rect metal4 [expr {$comb - 0.2}] [expr {$outer_top - 2.0}] [expr {$comb + 0.2}] [expr {$shield + 0.15}]
+    rect metal4 [expr {$comb - 0.2}] [expr {$outer_top - 2.0}] [expr {$outer_left + 1.0}] [expr {$outer_top - 1.0}]
+
     set bottom_buses {}
-    set index 0
+    set y $bottom_bus_y
+    set shield [expr {$y + 0.3 + 0.3 + 0.15}]
+    rect metal3 [expr {$comb - 0.2}] [expr {$shield - 0.15}] $right [expr {$shield + 0.15}]
     foreach name [concat $caps_bus_order vss] {
-        set y [expr {$bottom_bus_y - 1.0 * $index}]
         dict set bottom_buses $name $y
-        rect metal3 $left [expr {$y - 0.3}] $right [expr {$y + 0.3}]
         set port [expr {$name eq "vss" ? "vss" : "${name}_b"}]
+        set start [expr {$name eq "vss" ? $comb - 0.2 : $left}]
+        rect metal3 $start [expr {$y - 0.3}] $right [expr {$y + 0.3}]
         label_at $port metal3 [expr {$left + 0.3}] $y
-        incr index
+        if {$name eq "vss"} {break}
+        set shield [expr {$y - 0.3 - 0.3 - 0.15}]
+        rect metal3 [expr {$comb - 0.2}] [expr {$shield - 0.15}] $right [expr {$shield + 0.15}]
+        set y [expr {$shield - 0.15 - 0.3 - 0.3}]
     }
+    rect metal3 [expr {$comb - 0.2}] $y [expr {$comb + 0.2}] [expr {$outer_bottom + 2.0}]
+    rect metal3 [expr {$comb - 0.2}] [expr {$outer_bottom + 1.0}] [expr {$outer_left + 1.0}] \
+        [expr {$outer_bottom + 2.0}]
 
     # substrate tap under the vss bus, so the array's substrate is vss
     set y [dict get $bottom_buses vss]
@@ -154,15 +172,13 @@ proc draw_caps_int1 {} {
         via2 $x $y
     }
 
-    rect metal2 [expr {$strap_x - 0.2}] [expr {$y - 0.3}] [expr {$strap_x + 0.2}] [expr {$outer_bottom + 1.0}]
-    via2 $strap_x $y
-    via2 $strap_x [expr {$outer_bottom + 0.6}]
-
     # tracks and connections, column by column
     for {set column 1} {$column <= 6} {incr column} {
         set x0    [caps_column_x $column]
         set sense [caps_sense $column]
         set nets  [caps_column_nets $column]
+        # vss metal4 over the plate strip beside each capacitor, so top tracks
+        # near the plate edge do not reach their own bottom plate
         set shield_a [expr {$x0 + $sense * ($unit_cap_x + $unit_side / 2.0 + 0.3)}]
         set shield_b [expr {$x0 + $sense * ($unit_width / 2.0 - 0.96)}]
         rect metal4 $shield_a [expr {$array_bottom - $row_gap - 1.0}] \

@@ -17,9 +17,15 @@ if {[info exists ::env(LAYOUT_BLOCKS)]} {
     set blocks $::env(LAYOUT_BLOCKS)
 }
 
-foreach block $blocks {
-    draw_$block
-    load $block
-    gds write $block.gds
+# Magic carries on after a failed command, so any error ends the run here.
+if {[catch {
+    foreach block $blocks {
+        draw_$block
+        load $block
+        gds write $block.gds
+    }
+} problem]} {
+    puts stderr "layout: $problem"
+    exit 1
 }
 quit -noprompt

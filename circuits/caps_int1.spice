@@ -68,30 +68,4 @@ XU64 ch1p_t  ch1p_b  sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Ch1 p, symmetr
 XU65 ch2ap_t ch2ap_b sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Ch2a p, symmetric pair with r1c2
 XU66 vss     vss     sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ dummy, corner
 
-* Estimated bottom-plate loads
-* The kit model has no metal3-to-substrate capacitance, so about 2 % of
-* each capacitor stands in for it until the layout is extracted.
-Cwcsp_b   csp_b   vss 20f $ 2 % of Cs
-Cwcsn_b   csn_b   vss 20f $ 2 % of Cs
-Cwcip_b   cip_b   vss 30f $ 2 % of CI
-Cwcin_b   cin_b   vss 30f $ 2 % of CI
-Cwch1p_b  ch1p_b  vss 30f $ 2 % of Ch1
-Cwch1n_b  ch1n_b  vss 30f $ 2 % of Ch1
-Cwch2ap_b ch2ap_b vss 30f $ 2 % of Ch2a
-Cwch2an_b ch2an_b vss 30f $ 2 % of Ch2a
-Cwch2bp_b ch2bp_b vss 30f $ 2 % of Ch2b
-Cwch2bn_b ch2bn_b vss 30f $ 2 % of Ch2b
-
-* Estimated top-plate routing
-Cwcsp_t   csp_t   vss 10f $ 1 % of Cs
-Cwcsn_t   csn_t   vss 10f $ 1 % of Cs
-Cwcip_t   cip_t   vss 15f $ 1 % of CI
-Cwcin_t   cin_t   vss 15f $ 1 % of CI
-Cwch1p_t  ch1p_t  vss 15f $ 1 % of Ch1
-Cwch1n_t  ch1n_t  vss 15f $ 1 % of Ch1
-Cwch2ap_t ch2ap_t vss 15f $ 1 % of Ch2a
-Cwch2an_t ch2an_t vss 15f $ 1 % of Ch2a
-Cwch2bp_t ch2bp_t vss 15f $ 1 % of Ch2b
-Cwch2bn_t ch2bn_t vss 15f $ 1 % of Ch2b
-
 .ends caps_int1

@@ -10,7 +10,7 @@ PYTHON  ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN   := caps_int1 bootstrap_switch
 
-.PHONY: all layout picture modulator bench test pytest signoff pending short-check overload-check clean
+.PHONY: all layout picture modulator bench test pytest signoff pending short-check crossings overload-check clean
 
 # whole modulator at the typical corner
 all: modulator
@@ -61,6 +61,19 @@ short-check: layout
 	signoff sim $(CONFIG) modulator --corner tt -j 2 --at xin=0.5 --at short=1 --at trim=64 --out build/make/short-on
 	signoff sim $(CONFIG) modulator --corner tt -j 2 --at xin=0 --at short=0 --at trim=64 --out build/make/short-ref
 	$(PYTHON) -m hazel.short_check build/make/short-on build/make/short-ref
+
+# each block's shortest bench at the crossings of the ranges
+CROSSINGS        := ss_cold_high_supply ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
+CROSSING_BENCHES := switches ota_op ota1_gain ota1_loop ota2_loop settling trim_step summer_impulse comparator startup
+
+crossings: layout
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench at $$corner"; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 2 \
+	    --out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1; \
+	  grep '^row ' build/crossings/$$bench-$$corner.log || tail -3 build/crossings/$$bench-$$corner.log; \
+	done; done | tee build/crossings/summary.txt
 
 clean:
 	rm -rf build

@@ -26,8 +26,8 @@ XMPCP   outp  vbpc  srcp  vdd   sky130_fd_pr__pfet_01v8      w=20 l=2 nf=2 ad=2.
 XMPCN   outn  vbpc  srcn  vdd   sky130_fd_pr__pfet_01v8      w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 4.4 uA, same density as the load
 
 * Output compensation
-* Each output carries a fixed 1.2 pF, so the amplifier keeps its margin with CI alone in
+* Each output carries a fixed 0.9 pF, so the amplifier keeps its margin with CI alone in
 * feedback, when the holds and the summer are switched off its outputs.
-XCCP    outp  vss   sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF, bottom plate on vss
-XCCN    outn  vss   sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF, bottom plate on vss
+XCCP    outp  vss   sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 $ 0.9 pF, bottom plate on vss
+XCCN    outn  vss   sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 $ 0.9 pF, bottom plate on vss
 .ends ota1

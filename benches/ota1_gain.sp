@@ -6,6 +6,7 @@ OTA1 incremental DC gain over the output swing
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../circuits/tgate.spice
+.include ../circuits/tgate_small.spice
 .include ../circuits/bias.spice
 .include ../circuits/ota1.spice
 .include ../circuits/cmfb.spice

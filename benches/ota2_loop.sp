@@ -6,6 +6,7 @@ OTA2 loop gain, summing and reset phases
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../circuits/tgate.spice
+.include ../circuits/tgate_small.spice
 .include ../circuits/bias.spice
 .include ../circuits/ota2.spice
 .include ../circuits/cmfb.spice
@@ -115,15 +116,15 @@ Xb3nb  b3nb  vcm   vdd 0 vdd 0 tgate
 Xb4nb  b4nb  vcm   vdd 0 vdd 0 tgate
 Xb5nb  b5nb  vrefp vdd 0 vdd 0 tgate
 
-* output loads: the error capacitor sampling in phase 1 and two comparator inputs
+* output loads: the error capacitor sampling in phase 1 and two comparator inputs, 65 fF a side at ss_cold
 XCep   ept   epb   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCen   ent   enb   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 Xepb   epb   wp    e1 e1b vdd 0 tgate
 Xenb   enb   wn    e1 e1b vdd 0 tgate
 Xept   ept   vcmi  e1 e1b vdd 0 tgate
 Xent   ent   vcmi  e1 e1b vdd 0 tgate
-Cqp    wp    vcm   50f
-Cqn    wn    vcm   50f
+Cqp    wp    vcm   65f
+Cqn    wn    vcm   65f
 
 * 1 Gohm leaks give the plates that every switch leaves floating a DC value
 Rlk1   ept   vcmi  1e9

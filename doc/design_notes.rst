@@ -67,11 +67,49 @@ The shared tgate (nfet 1/0.15, pfet 2/0.15) has an on-resistance of about 278 ko
 ss_cold and 1.62 V, against about 4.6 kohm at tt, measured by hand with a 1 mV drop. Both devices
 are near threshold there. The holds then cannot sample w in one phase, OTA1 sees almost none of
 its phase-1 load and crosses at 20 MHz to 39 MHz, and the settling, loop_w_recurrence and OTA1
-phase-margin rows miss at ss_cold. A gate four times as wide raised the phase-1 margin at ss_cold
-to 50 deg to 61 deg in a hand run on an earlier OTA1. The fix (wider or low-threshold devices at
-the vcm and w nodes) is not in this landing. A retuned OTA1, OTA2, CMFB and bias that meets the
-66 dB gain row at every corner in its own benches was also made, but it has not been run in the
-modulator and is not in this landing either.
+phase-margin rows miss at ss_cold. The gates were moved to low-threshold devices. The tgate cell is now nfet_01v8_lvt 4/0.15 with
+pfet_01v8_lvt 8/0.35 (0.35 um is the shortest lvt PMOS) and serves the holds, the Cs DAC and the
+calibration short. It measures at most 3.4 kohm over 0.4 V to 1.2 V at ss_cold in the switches
+bench. A small gate, tgate_small (1/0.15 and 2/0.35, at most 16.8 kohm), serves the CMFB, the
+summer branches, the output reset and the clear. With them the settling bench gave 1.2e-5 % at
+ss_cold, the OTA1 loop bench 80.1 deg in phase 1 at ss_cold (crossing at 6.1 MHz), and one
+modulator run at ss_cold and xin = +0.25 gave a loop_w residual of 1.6e-4 FS rms (schematic,
+before the core was drawn). The off-leakage of every switch at ff_hot moves a held voltage by
+less than 0.03 mV over 1 us in hand runs.
+
+1.7 Hold error tied to track position
+-------------------------------------
+
+In the first drawn capacitor array the holds came out up to 1.1 fF larger than CI. The metal5
+top-plate track nearest a unit's edge coupled to that unit's own bottom-plate strip. A vss
+metal4 strip over that region and a reordered track table brought the worst extracted hold error
+to -0.16 fF (hazel_core configuration, caps_transfer bench, tt).
+
+1.8 Trim offset from unequal routing of the two sides
+-----------------------------------------------------
+
+The first extracted integrator gave a second difference of -1.38 mV at trim code 64 (trim_step
+bench, tt), against the 1 mV of row trim_code64, falling as the loop settled after clear. The
+outer buses and the track order loaded the two summing nodes differently by up to 9 fF, so the
+common-mode settling after clear leaked into the differential signal. A vss line between every
+two buses and mirrored track orders on the two halves brought the difference to 1.7 fF or less,
+and the second difference to -0.20 mV.
+
+1.9 Bootstrapped switch resistance from its gate wiring
+-------------------------------------------------------
+
+Full-width tracks put about 15 fF on the boosted nodes against the 170 fF boost capacitor, and
+the extracted switch measured 358 ohm at ss_cold. Tracks cut to their connections and a new
+device order gave 315 ohm with unchanged sizes (switch_ron bench, extracted).
+
+1.10 Metal4 over each capacitor unit in the extraction
+------------------------------------------------------
+
+Magic extracts about 21 fF (4.3 %) of metal4-over-metal3 capacitance inside each 0.5 pF unit, in
+parallel with the MIM device, which the kit's model of the device probably already holds. Ratios
+inside caps_int1 do not move, but the trim step, whose units are not drawn, reads 4.6 % smaller
+against the extracted CI (296.2 uV against 310.5 uV at tt, within its row). Every sign-off figure
+keeps the extracted values as Magic gives them, which is the conservative side for the trim.
 
 2. Run time
 ===========
@@ -134,7 +172,20 @@ within the row, and 370.0 uV at ss_cold, a miss, because the CMFB holds outp and
 integrates through outn. The OTA1 gain sweep found no crossing of +-0.9 V, a failed measure and
 no figure. That slip is therefore caught at one corner only, and it is not the planted fault.
 
-5. Simulation conventions
+5. Mismatch in the kit's models
+===============================
+
+A mismatch sample of the sign-off runs sets MC_MM_SWITCH in the kit's continuous models. Each
+cap_mim_m3_1 instance then takes its own Gaussian draw of relative sigma 4.7e-3 divided by the
+square root of its area in um2, which is 0.03 % for a 0.5 pF unit, and each res_high_po instance a
+draw of 2.06e-2 divided by the square root of w times l, 0.38 % for a 1 um by 29.6 um divider
+segment. A hand deck with three equal units of each at one seed gave capacitors within 0.04 % and
+resistors within 0.35 % of each other, so the samples do carry local mismatch of both. The
+kit's separate process-variation library moves all MIM capacitors together through one
+parameter, but the sign-off samples do not use it. The model takes its capacitor mismatch from
+the same coefficient.
+
+6. Simulation conventions
 =========================
 
 Every MOSFET of the project's own subcircuits carries its drain and source areas and perimeters.

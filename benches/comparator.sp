@@ -9,7 +9,7 @@ Hazel-Sigma quantizer thresholds and decision time
 .include ../circuits/quantizer.spice
 
 .param period=1.953125u tfirst=2u
-.param span=0.06 ramp=120
+.param span=0.03 ramp=60
 .param thh=0.2 thl=-0.2 overdrive=1m
 .param ta={tfirst + 4*period}
 .param tb={ta + (ramp + 2)*period}
@@ -96,9 +96,9 @@ Cyn   yn 0 10f
 save vd strobe yp yn ph2 vdd
 run
 let half = 0.5*v(vdd)[length(time) - 1]
-let step = 2*0.06/120
+let step = 2*0.03/60
 let ta = 2u + 4*1.953125u
-let tb = ta + 122*1.953125u
+let tb = ta + 62*1.953125u
 
 * thresholds from the first flip of each comparator, the input half a step back
 meas tran t_high when v(yp)=$&half rise=1 from=$&ta

@@ -111,6 +111,48 @@ inside caps_int1 do not move, but the trim step, whose units are not drawn, read
 against the extracted CI (296.2 uV against 310.5 uV at tt, within its row). Every sign-off figure
 keeps the extracted values as Magic gives them, which is the conservative side for the trim.
 
+1.11 The OTA1 gain bench read the CMFB's load, not the gain
+-----------------------------------------------------------
+
+The first gain bench ran OTA1 open loop with the CMFB clocked. There the refresh capacitors act
+as a switched-capacitor resistor of about 9 Mohm on each output, which the integrator never sees
+at the end of a phase, because each refresh settles within it. The first-cut OTA1 read 60.5 dB at
+tt in that bench, and 70.7 dB when the loop is closed through CI (hand runs). The ota1_gain bench
+now closes the loop through 1.5 pF from each output to the opposite gate, drives the gates
+through 10 Mohm, and reads the gain against the gate difference, over the same +-0.9 V window,
+from discharged nodes and with the CMFB clocked.
+
+1.12 OTA1 unstable with CI alone in feedback
+--------------------------------------------
+
+With the holds and the summer branch switched off its outputs, the first-cut OTA1 crossed at
+24 MHz to 32 MHz with 12 deg to 16 deg of margin at every corner (hand runs of the phase-1
+loop). Its second pole sits at the folding node and was set mostly by the gate of the L 4 NMOS
+cascode. Cascodes of L 2 and a 0.9 pF MIM capacitor on each output give at least 65.8 deg in the
+same hand runs. The output capacitors were first 1.2 pF, which left the extracted integrator
+with 0.013 % settling error at tt, and 0.9 pF gives 0.0042 %.
+
+1.13 OTA1 gain at the swing ends
+--------------------------------
+
+The lowest gain over the swing comes at ff_hot with the output at 0.35 V, where the NMOS
+cascode and the sinks have about 0.17 V each, only about 5.5 thermal voltages at 85 C. A longer
+channel does not help there, and scaling every current together does not change the gain. The
+gain came from a small cascode-branch current (4.4 uA) against the 11 uA input share, an input
+pair of L 2, and a low-density cascode. The worst corner now reads 70.6 dB.
+
+1.14 Comparator thresholds spread under mismatch
+------------------------------------------------
+
+The first fixed-seed run of the comparator bench (tt, 8 samples) put the thresholds between
+-37 mV and +26 mV, and 6 of the 16 missed the +-20 mV row. The preamplifier's lvt PMOS diode and
+cross-coupled loads (1/1 and 0.7/1) carry the kit's largest threshold mismatch coefficient, and
+about half of their error reached the input. res_high_po loads of about 510 kohm replace them,
+the input pairs grow to 8/1.5, the latch devices to 2/0.5 and 1/0.3, and the preamplifier output
+capacitors to 100 fF. The spread fell to -8 mV to +10 mV over 8 samples at each corner, and the
+decision at 1 mV overdrive takes 7.3 ns at worst (ss_cold). The quantizer now loads OTA2's outputs
+with 53 fF to 65 fF a side, which the OTA2 loop bench carries.
+
 2. Run time
 ===========
 

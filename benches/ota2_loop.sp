@@ -57,10 +57,11 @@ Vzc    kc    jc    dc 0 ac {cv}
 Izc    0     jc    dc 0 ac {ci}
 Vmxc   kc    gc    0
 
-* DC point: summing nodes at vcmi with zero differential output, CMFB node at the CM balance
-Esp    sdp   0     value={v(vcmi)+0.5*(v(wp)-v(wn))}
-Esn    sdn   0     value={v(vcmi)-0.5*(v(wp)-v(wn))}
-Ecm    sdc   0     value={v(vbn)+10*(0.5*(v(wp)+v(wn))-v(vcm))}
+* DC point: summing nodes at vcmi with zero differential output, CMFB node at the CM balance.
+* The servos saturate (tanh) so that Newton cannot wander into a solution with rails crossed.
+Bsp    sdp   0     v = v(vcmi)+0.05*tanh(10*(v(wp)-v(wn)))
+Bsn    sdn   0     v = v(vcmi)-0.05*tanh(10*(v(wp)-v(wn)))
+Bcm    sdc   0     v = 0.6+0.4*tanh(125*(0.5*(v(wp)+v(wn))-v(vcm)))
 Lsp    sdp   s1p   1e9
 Lsn    sdn   s1n   1e9
 Lcm    sdc   cfy   1e9

@@ -153,6 +153,16 @@ capacitors to 100 fF. The spread fell to -8 mV to +10 mV over 8 samples at each 
 decision at 1 mV overdrive takes 7.3 ns at worst (ss_cold). The quantizer now loads OTA2's outputs
 with 53 fF to 65 fF a side, which the OTA2 loop bench carries.
 
+1.15 The OTA2 loop bench lost its operating point at a crossing
+---------------------------------------------------------------
+
+At ff transistors, 85 C and 1.62 V the OTA2 loop bench found a DC point with the loop gain at
+-48 dB at 1 kHz, so no crossing and no figure, while the summer_impulse bench met its row at the
+same crossing. The bench's linear servos had let Newton settle with the outputs at a rail, as in
+section 1.5 for OTA1. Its servos now saturate (tanh) like OTA1's, which gives 82.1 deg there and
+the same figures as before at tt, ss_cold and ff_hot. The case is kept as the row
+ota2_stability_low_supply.
+
 2. Run time
 ===========
 

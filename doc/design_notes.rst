@@ -163,7 +163,98 @@ section 1.5 for OTA1. Its servos now saturate (tanh) like OTA1's, which gives 82
 the same figures as before at tt, ss_cold and ff_hot. The case is kept as the row
 ota2_stability_low_supply.
 
-2. Run time
+2. Range crossings
+==================
+
+``make crossings`` runs each block's shortest bench once at four crossings of the specification's
+ranges that the sign-off corners leave out, through the configuration benches/crossings.toml,
+which CI does not run. The crossings are ss transistors at -40 C and 1.98 V (ss_cold_high_supply),
+ff transistors at 85 C and 1.62 V (ff_hot_low_supply), ss transistors at -40 C and 1.62 V with
+resistors and capacitors low (ss_cold_passives_low), and ff transistors at 85 C and 1.98 V with
+them high (ff_hot_passives_high). The figures below come from one run of this revision, with
+caps_int1 and the bootstrapped switches extracted and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (unit)
+     - ss_cold_high_supply
+     - ff_hot_low_supply
+     - ss_cold_passives_low
+     - ff_hot_passives_high
+   * - tgate_ron (kohm)
+     - 0.962
+     - 0.997
+     - 3.41
+     - 0.529
+   * - tgate_small_ron (kohm)
+     - 4.60
+     - 4.29
+     - 16.8
+     - 2.26
+   * - nswitch_ron (kohm)
+     - 1.25
+     - 2.78
+     - 5.24
+     - 1.26
+   * - bootstrap_ron (kohm)
+     - 0.208
+     - 0.347
+     - 0.350
+     - 0.239
+   * - ota1_tail_headroom, ota2_tail_headroom (V)
+     - 0.704, 0.744
+     - 0.713, 0.754
+     - 0.347, 0.387
+     - 1.069, 1.111
+   * - ota1_dc_gain (dB)
+     - 74.5
+     - 67.2
+     - 73.0
+     - 70.7
+   * - ota1_stability, ota1_cm_stability (deg)
+     - 83.8, 83.2
+     - 83.3, 84.4
+     - 85.8, 83.9
+     - 83.7, 83.6
+   * - ota2_stability, ota2_cm_stability (deg)
+     - 82.8, 64.2
+     - 82.1, 66.4
+     - 82.0, 64.7
+     - 83.1, 65.1
+   * - settling (%)
+     - 0.0012
+     - 0.0059
+     - 0.00024
+     - 0.027
+   * - trim_lsb (uV), trim_code64 (mV)
+     - 309.7, -0.06
+     - 284.8, -0.22
+     - 284.6, -0.28
+     - 310.8, -0.04
+   * - summer_response
+     - 0.0048
+     - 0.0082
+     - 0.0080
+     - 0.0048
+   * - comparator_decision, slack (ns)
+     - 17.9
+     - 10.0
+     - 10.6
+     - 19.5
+   * - startup (us)
+     - 12.1
+     - 8.2
+     - 17.9
+     - 8.2
+
+Every row is met at every crossing. The OTA2 loop bench first gave no figure at
+ff_hot_low_supply (section 1.15), and its figures above come from the mended bench. That case and
+the lowest OTA1 gain, also at ff_hot_low_supply, are kept as rows at ff_hot with vdd = 1.62 V.
+The trim step comes within 1.2 % of its lower limit at the two low-capacitance, low-supply or
+cold crossings, mostly because of the extraction count of section 1.10.
+
+3. Run time
 ===========
 
 The whole-modulator transient covers 277.5 clock cycles (20 cycles of start-up, 256 cycles of
@@ -204,7 +295,7 @@ fourteen ngspice runs shared the cores. Only ff_hot at +0.25 and the trim polari
 within the 600 s of one ngspice thread that the plan allows, so the run-time fix of the design
 review stays open.
 
-3. Sign-off wall time
+4. Sign-off wall time
 =====================
 
 The clean-clone ``.ci/run`` of this revision (pytest, then ``signoff run signoff/hazel.toml -j 8``,
@@ -213,7 +304,7 @@ only in the OTA1 loop bench, took 1027 s with two helper runs beside it, and an 
 took 1667 s with about six other runs beside it. The run on two workers was not made in this
 session.
 
-4. Planted faults
+5. Planted faults
 =================
 
 The planted fault wires the summer's d pair to its own side, a sign slip on d. At the typical
@@ -224,7 +315,7 @@ within the row, and 370.0 uV at ss_cold, a miss, because the CMFB holds outp and
 integrates through outn. The OTA1 gain sweep found no crossing of +-0.9 V, a failed measure and
 no figure. That slip is therefore caught at one corner only, and it is not the planted fault.
 
-5. Mismatch in the kit's models
+6. Mismatch in the kit's models
 ===============================
 
 A mismatch sample of the sign-off runs sets MC_MM_SWITCH in the kit's continuous models. Each
@@ -237,7 +328,7 @@ kit's separate process-variation library moves all MIM capacitors together throu
 parameter, but the sign-off samples do not use it. The model takes its capacitor mismatch from
 the same coefficient.
 
-6. Simulation conventions
+7. Simulation conventions
 =========================
 
 Every MOSFET of the project's own subcircuits carries its drain and source areas and perimeters.

@@ -8,7 +8,7 @@ BENCH   ?= modulator
 JOBS    ?= $(shell nproc)
 PYTHON  ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN   := caps_int1 bootstrap_switch
+DRAWN   := caps_int1 bootstrap_switch ota1 cmfb
 
 .PHONY: all layout picture modulator bench test pytest signoff pending short-check crossings overload-check clean
 

@@ -6,13 +6,15 @@ set layout_dir [file dirname [info script]]
 source [file join $layout_dir helpers.tcl]
 source [file join $layout_dir caps_int1.tcl]
 source [file join $layout_dir bootstrap_switch.tcl]
+source [file join $layout_dir ota1.tcl]
+source [file join $layout_dir cmfb.tcl]
 
 set out_dir build/layout
 file delete -force $out_dir
 file mkdir $out_dir
 cd $out_dir
 
-set blocks {caps_int1 bootstrap_switch}
+set blocks {caps_int1 bootstrap_switch ota1 cmfb}
 if {[info exists ::env(LAYOUT_BLOCKS)]} {
     set blocks $::env(LAYOUT_BLOCKS)
 }

@@ -66,8 +66,10 @@ proc via4 {x y} {
 # ----------------------------------------------------------------------------
 
 proc begin_cell {cell} {
-    global block_cell
+    global block_cell track_y track_reach
     set block_cell $cell
+    set track_y {}
+    set track_reach {}
     load $cell -force
 }
 
@@ -170,4 +172,141 @@ proc ring {layer inner outer inset} {
     rect $layer $ol $it $or $ot
     rect $layer $ol $ib $il $it
     rect $layer $ir $ib $or $it
+}
+
+# A row of nf fingers in one kit cell, with its guard ring, and the geometry
+# that routing needs relative to the cell origin: pitch, the strip pitch;
+# gate_y, the gate pads' centre; strip_y1 and strip_y2, the extent of the
+# diffusion strips; ring_y1, ring_y2 and ring_x as for mos_cell.  Strip k
+# lies at (k - nf/2) pitch and finger k between strips k and k + 1, each
+# finger with its own gate pad.
+proc mos_row {cell device w l nf gate_side parameters} {
+    global block_cell
+    set top [expr {$gate_side eq "top"}]
+    device_cell $cell $device [dict merge \
+        [list w $w l $l nf $nf m 1 guard 1 topc $top botc [expr {!$top}]] $parameters]
+    load $cell
+    set pitch [expr {$l + 0.29}]
+    set first [expr {-$nf / 2.0 * $pitch}]
+    set finger [expr {$first + $pitch / 2.0}]
+    if {$top} {
+        set pad [layer_extent metal1 [expr {$finger - 0.05}] 0.0 [expr {$finger + 0.05}] 40.0]
+    } else {
+        set pad [layer_extent metal1 [expr {$finger - 0.05}] -40.0 [expr {$finger + 0.05}] 0.0]
+    }
+    set strip [layer_extent metal1 [expr {$first - 0.01}] -40.0 [expr {$first + 0.01}] 40.0]
+    set ring  [layer_extent psd,psc,nsd,nsc -0.01 -40.0 0.01 40.0]
+    set side  [layer_extent psd,psc,nsd,nsc 0.0 -0.01 200.0 0.01]
+    load $block_cell
+    return [dict create \
+        nf       $nf \
+        pitch    $pitch \
+        gate_y   [expr {([lindex $pad 1] + [lindex $pad 3]) / 2.0}] \
+        strip_y1 [lindex $strip 1] \
+        strip_y2 [lindex $strip 3] \
+        ring_y1  [lindex $ring 1] \
+        ring_y2  [lindex $ring 3] \
+        ring_x   [expr {[lindex $side 2] - 0.085}]]
+}
+
+# Pins are put on the grid, so that vias centred on them keep their size.
+proc strip_x {row x k} {
+    return [on_grid [expr {$x + ($k - [dict get $row nf] / 2.0) * [dict get $row pitch]}]]
+}
+
+proc finger_x {row x k} {
+    return [on_grid [expr {$x + ($k + 0.5 - [dict get $row nf] / 2.0) * [dict get $row pitch]}]]
+}
+
+# ----------------------------------------------------------------------------
+# Channels of horizontal metal2 tracks
+# ----------------------------------------------------------------------------
+
+# Tracks are metal2 lanes in a channel.  Nets that share a lane must not
+# overlap along it.  Each track spans the connections made to it, which
+# draw_tracks paints once the block is placed.
+proc channel {name y step lanes} {
+    global track_y track_reach
+    foreach lane $lanes {
+        foreach net $lane {
+            dict set track_y $name $net $y
+            dict set track_reach $name $net {}
+        }
+        set y [expr {$y + $step}]
+    }
+}
+
+proc track {name net} {
+    global track_y
+    return [dict get $track_y $name $net]
+}
+
+proc reach {name net x} {
+    global track_reach
+    dict set track_reach $name $net [concat [dict get $track_reach $name $net] $x]
+}
+
+# metal1 line from a pin at y to its track, joined by via1
+proc drop {name net x y} {
+    set yt [track $name $net]
+    rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $yt
+    via1 $x $yt
+    reach $name $net $x
+}
+
+# metal3 line joining a net's tracks in several channels at x
+proc riser {net x names} {
+    set ys {}
+    foreach name $names {
+        set y [track $name $net]
+        via2 $x $y
+        reach $name $net $x
+        lappend ys $y
+    }
+    rect metal3 [expr {$x - 0.15}] [tcl::mathfunc::min {*}$ys] \
+        [expr {$x + 0.15}] [tcl::mathfunc::max {*}$ys]
+}
+
+proc track_span {name net} {
+    global track_reach
+    set xs [dict get $track_reach $name $net]
+    return [list [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
+}
+
+# port label on a track, midway across its widest gap between connections
+proc label_track {name net} {
+    global track_reach
+    set xs [lsort -real [dict get $track_reach $name $net]]
+    set at [lindex $xs 0]
+    set widest 0.0
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a > $widest} {
+            set widest [expr {$b - $a}]
+            set at [expr {($a + $b) / 2.0}]
+        }
+    }
+    label_at $net metal2 $at [track $name $net]
+}
+
+proc draw_tracks {} {
+    global track_y track_reach
+    dict for {name nets} $track_y {
+        set spans {}
+        dict for {net y} $nets {
+            set xs [dict get $track_reach $name $net]
+            if {[llength $xs] == 0} {continue}
+            lassign [track_span $name $net] start end
+            dict lappend spans $y $net $start $end
+            rect metal2 $start [expr {$y - 0.15}] $end [expr {$y + 0.15}]
+        }
+        dict for {y list} $spans {
+            foreach {net a b} $list {
+                foreach {other c d} $list {
+                    if {$net ne $other && $a < $d + 0.3 && $c < $b + 0.3} {
+                        error "tracks $net and $other overlap in channel $name"
+                    }
+                }
+            }
+        }
+    }
 }

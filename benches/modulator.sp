@@ -78,7 +78,10 @@ Xdut vdd 0 inp inn vrefp vrefn vcm vcmi ibias clk
 Cyp yp 0 10f
 Cyn yn 0 10f
 
-.tran {period/8} {tstop} uic
+* The step is held to period/32. With longer steps ngspice once came to a clock edge after a
+* 172 ns step and took the whole phase-2 edge in two steps, so the fs/2 enable and ph2 came out
+* in the wrong order (design notes, the ping-pong enable).
+.tran {period/8} {tstop} 0 {period/32} uic
 
 .control
 save clk yp yn inp inn xtag xdut.wp xdut.wn xdut.op xdut.on

@@ -75,9 +75,17 @@ XG3  ph1  eb vss vss vdd vdd p1bb  sky130_fd_sc_hd__nand2_1 $ late odd
 XG3I p1bb vss vss vdd vdd p1b   sky130_fd_sc_hd__inv_1
 XG4  ph1e eb vss vss vdd vdd p1beb sky130_fd_sc_hd__nand2_1 $ early odd
 XG4I p1beb vss vss vdd vdd p1be sky130_fd_sc_hd__inv_1
-XG5  ph2  eb vss vss vdd vdd p2ab  sky130_fd_sc_hd__nand2_1 $ phase 2 even
+* The phase-2 gates take e2, a copy of e made while phase 1 runs, because e itself changes as
+* ph2 falls: gated with e, a 3 ns sliver of phase 2 reached the idle pair member at ff_hot.
+XP2S ph1 e   vss vss vdd vdd e2sb sky130_fd_sc_hd__nand2_1 $ phase-2 enable latch, set, open in phase 1
+XP2R ph1 eb  vss vss vdd vdd e2rb sky130_fd_sc_hd__nand2_1 $ phase-2 enable latch, reset, open in phase 1
+XP2A e2sb e2b vss vss vdd vdd e2  sky130_fd_sc_hd__nand2_1 $ phase-2 enable latch, even
+XP2B e2rb e2  vss vss vdd vdd e2b sky130_fd_sc_hd__nand2_1 $ phase-2 enable latch, odd
+XCP2  e2  vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF latch load, as for e
+XCP2B e2b vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF latch load
+XG5  ph2  e2b vss vss vdd vdd p2ab  sky130_fd_sc_hd__nand2_1 $ phase 2 even
 XG5I p2ab vss vss vdd vdd p2a   sky130_fd_sc_hd__inv_1
-XG6  ph2  e  vss vss vdd vdd p2bb  sky130_fd_sc_hd__nand2_1 $ phase 2 odd
+XG6  ph2  e2 vss vss vdd vdd p2bb  sky130_fd_sc_hd__nand2_1 $ phase 2 odd
 XG6I p2bb vss vss vdd vdd p2b   sky130_fd_sc_hd__inv_1
 
 * input short phases

@@ -163,6 +163,62 @@ section 1.5 for OTA1. Its servos now saturate (tanh) like OTA1's, which gives 82
 the same figures as before at tt, ss_cold and ff_hot. The case is kept as the row
 ota2_stability_low_supply.
 
+1.16 The ping-pong enable changed while phase 2 was still falling
+-----------------------------------------------------------------
+
+With OTA1 and its CMFB extracted, the modulator bench at ff_hot and xin = +0.25 gave loop_w and
+loop_v residuals of 0.0545 FS and 0.0625 FS rms, against 0.02, while every other corner and
+input stayed at 0.012 FS or less. The residuals came from cycles 229 to 231 of the record, near
+489 us, and a copy of the deck that also wrote the clock generator's nodes showed two causes.
+
+The first is in the circuit. The slave of the fs/2 enable latch copies the master as soon as the
+gap between the phases opens, and the gap is the NOR of the late phases, so e moves about 1.5 ns
+after ph2 crosses half the supply. The phase-2 gates p2a and p2b were ph2 AND e, which leaves the
+idle member of the Ch2 pair only that margin. The phase-2 gates now take e2, a copy of e made by
+a static nand latch that is open only in phase 1, so their enable never moves while ph2 is high.
+The phase-1 gates keep e, which settles more than 10 ns before ph1 rises at ff_hot.
+
+The second is in the simulation. At 488.33 us ngspice reached a clock edge after a step of
+172 ns and crossed the whole phase-2 edge in two steps of 2.4 ns and 4.9 ns. The gate nodes,
+whose charge lies below the charge tolerance, took their new values at once, while ph2, heavily
+loaded, lagged, so e fell while ph2 still read 1.98 V and p2a rose to 1.95 V for one step. With
+e2 alone the xin = +0.25 run read 4.5e-4 FS, but the xin = -0.5 run showed the same event at the
+same cycles (0.0120 FS, within the row only by chance). The modulator bench now holds the step to
+period/32 (61 ns). Copies of the deck at ff_hot then read 4.0e-4 FS for loop_w at both inputs,
+with 215 and 217 points a cycle and 633 s and 654 s of analysis time, four runs side by side,
+against 190 to 203 points and 616 s to 663 s before.
+
+1.17 Extraction renamed the devices that the operating-point bench read
+-------------------------------------------------------------------------
+
+The ota_op bench read the tail's and the input pair's V_DS and V_DSAT through the hierarchical
+device names of the schematic. Once OTA1 was simulated as extracted, those names no longer
+existed, and the two tail-headroom rows gave no value at any corner in the CI run. The bench now
+builds replicas of the tail and of one input device, with the same sizes, whose terminals follow
+the extracted OTA1's nodes through voltage-controlled sources, and reads the replicas. On the
+schematic at ss_cold the replica gave the same V_DSAT as the device itself (0.0974 V, a hand
+run with ``signoff sim ... --schematic``).
+
+1.18 The planted fault stopped applying
+---------------------------------------
+
+The summer's branches moved from tgate to tgate_small with the low-threshold switches, and the
+planted fault's patch still named tgate in its context lines. In the CI run the patch failed,
+which the fault check reports as an error. The patch was rebased on the current summer, and it
+still swaps the same two d-pair connections.
+
+1.19 Drawing OTA1 and its CMFB
+------------------------------
+
+The helper run that drew OTA1 and its CMFB reported these faults on the way to zero DRC errors
+and an LVS match; their fixes are in the layout scripts. Vias centred on pins off the
+manufacturing grid came out too small, so every pin is now put on the grid (layout helpers,
+strip and finger positions). The CMFB's MIM capacitors broke the spacing to the next column's
+bottom plate, so each column is 10.4 um wide and keeps 1.34 um between them. OTA1's output
+capacitors needed their own metal4 strap to the output risers, placed between the cascode-drain
+and pair-gate tracks. The drawn-core configuration first had no entry for tgate_small, which is
+drawn inside the CMFB; it is now listed with no layout of its own.
+
 2. Range crossings
 ==================
 

@@ -10,7 +10,7 @@ PYTHON  ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN   := caps_int1 bootstrap_switch ota1 cmfb
 
-.PHONY: all layout picture modulator bench test pytest signoff pending short-check crossings overload-check clean
+.PHONY: all layout picture modulator bench test pytest signoff pending short-check crossings clean
 
 # whole modulator at the typical corner
 all: modulator

@@ -38,6 +38,8 @@ Xbias  ibias vbp vbpc vbnc vbn vddb 0 bias
 
 * The CMFB node holds only capacitor charge, so a 1 GH choke from a bench servo sets its DC
 * value; the servo and the input chokes put each output at vcm with no differential output.
+* The common-mode servo is clamped to 0.3 V to 1.2 V: unclamped, Newton found a solution at
+* ss_cold with the CMFB node at -1.6 V and the bias dead, once OTA1 and its CMFB were extracted.
 Xo1    in1p in1n o1p o1n cm1 vbp vbpc vbnc vbn vdd1 0 ota1
 Xc1    o1p o1n vcm vbn cm1 vdd1 0 0 vdd1 vdd1 0 cmfb
 Xo2    in2p in2n o2p o2n cm2 vbp vbpc vbnc vbn vdd2 0 ota2
@@ -45,13 +47,13 @@ Xc2    o2p o2n vcm vbn cm2 vdd2 0 0 vdd2 vdd2 0 cmfb
 
 E1p    s1p   0     value={v(vcmi)-0.5*(v(o1p)-v(o1n))}
 E1n    s1n   0     value={v(vcmi)+0.5*(v(o1p)-v(o1n))}
-E1c    s1c   0     value={v(vbn)+10*(0.5*(v(o1p)+v(o1n))-v(vcm))}
+E1c    s1c   0     value={max(0.3, min(1.2, v(vbn)+10*(0.5*(v(o1p)+v(o1n))-v(vcm))))}
 L1p    s1p   in1p  1e9
 L1n    s1n   in1n  1e9
 L1c    s1c   cm1   1e9
 E2p    s2p   0     value={v(vcmi)-0.5*(v(o2p)-v(o2n))}
 E2n    s2n   0     value={v(vcmi)+0.5*(v(o2p)-v(o2n))}
-E2c    s2c   0     value={v(vbn)+10*(0.5*(v(o2p)+v(o2n))-v(vcm))}
+E2c    s2c   0     value={max(0.3, min(1.2, v(vbn)+10*(0.5*(v(o2p)+v(o2n))-v(vcm))))}
 L2p    s2p   in2p  1e9
 L2n    s2n   in2n  1e9
 L2c    s2c   cm2   1e9

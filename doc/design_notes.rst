@@ -219,6 +219,20 @@ capacitors needed their own metal4 strap to the output risers, placed between th
 and pair-gate tracks. The drawn-core configuration first had no entry for tgate_small, which is
 drawn inside the CMFB; it is now listed with no layout of its own.
 
+1.20 The operating-point bench found a dead bias at ss_cold
+------------------------------------------------------------
+
+With the replicas of section 1.17 the ota_op bench met its rows at tt, but in the clean-clone
+run of revision 0a46e6c it gave no value at ss_cold and ff_hot. At ss_cold Newton settled with
+the CMFB node of OTA1 at -1.6 V, ibias at -0.72 V and no current in either OTA, so the bench's
+own operating-point check refused the figures; at ff_hot the operating point did not converge.
+Removing the replicas changed nothing, so they were not the cause. The common-mode servo that
+holds the CMFB node in this bench was a linear source, vbn plus ten times the output
+common-mode error, with no bound. It is now clamped to 0.3 V to 1.2 V, which gives 0.717 V,
+0.347 V and 1.070 V of OTA1 tail headroom at tt, ss_cold and ff_hot (signoff sim of ota_op,
+revision 1efe9ac). A tanh servo of the same gain, tried first on copies of the deck, lost the
+operating point at tt.
+
 2. Range crossings
 ==================
 
@@ -314,9 +328,11 @@ cold crossings, mostly because of the extraction count of section 1.10.
 ===========
 
 The whole-modulator transient covers 277.5 clock cycles (20 cycles of start-up, 256 cycles of
-record and the margins). The table below gives its accepted time points per cycle and the
-analysis time that ngspice reported, for the runs of a clean-clone ``.ci/run`` with eight workers,
-during which two helper ngspice runs shared the eight cores.
+record and the margins), with its step held to period/32 (section 1.16). The table below gives
+its accepted time points per cycle and the analysis time that ngspice reported, for the seven
+runs of the clean-clone ``signoff run signoff/hazel.toml -j 8`` of revision 0a46e6c, in which
+the eight workers were busy for most of the run. OTA1, its CMFB, caps_int1 and the input
+switches were extracted in every run.
 
 .. list-table::
    :header-rows: 1
@@ -325,51 +341,57 @@ during which two helper ngspice runs shared the eight cores.
      - Points per cycle
      - Analysis time (s)
    * - tt, +0.25
-     - 172.7
-     - 637
+     - 221.6
+     - 752
    * - tt, -0.5
-     - 176.4
-     - 631
+     - 224.5
+     - 763
    * - ss_cold, +0.25
-     - 176.7
-     - 725
+     - 211.4
+     - 782
    * - ss_cold, -0.5
-     - 182.1
-     - 724
+     - 214.9
+     - 790
    * - ff_hot, +0.25
-     - 168.5
-     - 592
+     - 214.8
+     - 706
    * - ff_hot, -0.5
-     - 169.9
-     - 606
+     - 217.4
+     - 686
    * - tt, short, code 127
-     - 168.9
-     - 422
+     - 226.4
+     - 778
 
-The same runs took 1059 s to 1253 s in an earlier run of the previous revision, when about
-fourteen ngspice runs shared the cores. Only ff_hot at +0.25 and the trim polarity run stay
-within the 600 s of one ngspice thread that the plan allows, so the run-time fix of the design
-review stays open.
+Quieter runs of the same deck at ff_hot took 616 s alone (before the step limit, 190 points a
+cycle) and 633 s and 654 s with four runs side by side (with it, 215 and 217 points). Every run
+is over the 600 s of one ngspice thread that the plan allows, by 3 % to 32 %, so the run-time
+fix of the design review stays open in the pending list. The previous revision, with only
+caps_int1 and the switches extracted, took 592 s to 725 s at 168 to 182 points a cycle; the
+extracted OTA1 and CMFB and the step limit account for the rise.
 
 4. Sign-off wall time
 =====================
 
-The clean-clone ``.ci/run`` of this revision (pytest, then ``signoff run signoff/hazel.toml -j 8``,
-then the pending list) took 882 s of wall time on eight workers. The run before it, which differed
-only in the OTA1 loop bench, took 1027 s with two helper runs beside it, and an earlier revision
-took 1667 s with about six other runs beside it. The run on two workers was not made in this
-session.
+The clean-clone ``signoff run signoff/hazel.toml -j 8`` of revision 0a46e6c took 1415 s of wall
+time (spec 1391 s, faults 23 s), with no other run on the machine. The trim polarity row's
+modulator run started only 613 s into it, behind the short benches, and ended last; the row now
+comes first among the project's rows so that its run starts earlier. ``signoff run
+signoff/hazel_core.toml -j 3`` of revision d154c8c took 92 s. WALL_TWO_WORKERS
 
 5. Planted faults
 =================
 
-The planted fault wires the summer's d pair to its own side, a sign slip on d. At the typical
-corner it moved the summer_impulse response to 0.40, 1.10, 1.80, 2.49 (impulse error 1.79
-against 0.05). A CMFB that senses outp twice was tried first. With refresh capacitors equal to
-the sense capacitors, the trim_step bench read 310.7 uV a step at tt and 298.1 uV at ff_hot, both
-within the row, and 370.0 uV at ss_cold, a miss, because the CMFB holds outp and the loop still
-integrates through outn. The OTA1 gain sweep found no crossing of +-0.9 V, a failed measure and
-no figure. That slip is therefore caught at one corner only, and it is not the planted fault.
+The planted circuit fault wires the summer's d pair to its own side, a sign slip on d. In the
+clean-clone run of revision 0a46e6c it moved the impulse error of the summer_impulse bench to
+1.75 to 1.83 at the three corners, against 0.05, and was caught by row summer_response. A CMFB
+that senses outp twice was tried first. With refresh capacitors equal to the sense capacitors,
+the trim_step bench read 310.7 uV a step at tt and 298.1 uV at ff_hot, both within the row, and
+370.0 uV at ss_cold, a miss, because the CMFB holds outp and the loop still integrates through
+outn. That slip is caught at one corner only, and it is not the planted fault.
+
+The planted layout fault types one Ch1 unit of the n side as ch1p in caps_int1's unit plan, so
+Ch1 p gets four units and Ch1 n two. The drawn-core configuration rebuilds the layout with the
+patch applied (make layout) and LVS catches it.
 
 6. Mismatch in the kit's models
 ===============================

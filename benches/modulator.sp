@@ -81,6 +81,10 @@ Cyn yn 0 10f
 * The step is held to period/32. With longer steps ngspice once came to a clock edge after a
 * 172 ns step and took the whole phase-2 edge in two steps, so the fs/2 enable and ph2 came out
 * in the wrong order (design notes, the ping-pong enable).
+* Device bypass skips the model evaluation of a device whose terminals have not moved. It cut
+* the analysis time by about a quarter at ff_hot and raised the loop_w residual from 4.0e-4 FS
+* to 1.0e-3 FS of numerical noise, against the row's 0.02 (design notes, run time).
+.options bypass=1
 .tran {period/8} {tstop} 0 {period/32} uic
 
 .control

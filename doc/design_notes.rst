@@ -241,7 +241,8 @@ ranges that the sign-off corners leave out, through the configuration benches/cr
 which CI does not run. The crossings are ss transistors at -40 C and 1.98 V (ss_cold_high_supply),
 ff transistors at 85 C and 1.62 V (ff_hot_low_supply), ss transistors at -40 C and 1.62 V with
 resistors and capacitors low (ss_cold_passives_low), and ff transistors at 85 C and 1.98 V with
-them high (ff_hot_passives_high). The figures below come from one run of this revision, with
+them high (ff_hot_passives_high). The figures below come from one run of every bench of the
+target at revision 1efe9ac, each crossing on one worker in a clean clone, with OTA1, its CMFB,
 caps_int1 and the bootstrapped switches extracted and the other blocks as schematics.
 
 .. list-table::
@@ -276,52 +277,52 @@ caps_int1 and the bootstrapped switches extracted and the other blocks as schema
      - 0.704, 0.744
      - 0.713, 0.754
      - 0.347, 0.387
-     - 1.069, 1.111
+     - 1.070, 1.111
    * - ota1_dc_gain (dB)
-     - 74.5
+     - 74.6
      - 67.2
      - 73.0
-     - 70.7
+     - 70.8
    * - ota1_stability, ota1_cm_stability (deg)
-     - 83.8, 83.2
-     - 83.3, 84.4
-     - 85.8, 83.9
-     - 83.7, 83.6
+     - 83.5, 83.3
+     - 82.9, 84.3
+     - 85.3, 83.8
+     - 83.4, 83.6
    * - ota2_stability, ota2_cm_stability (deg)
-     - 82.8, 64.2
-     - 82.1, 66.4
-     - 82.0, 64.7
-     - 83.1, 65.1
+     - 83.0, 64.4
+     - 82.4, 66.1
+     - 82.4, 64.5
+     - 83.3, 65.1
    * - settling (%)
-     - 0.0012
-     - 0.0059
-     - 0.00024
-     - 0.027
+     - 0.0017
+     - 0.0089
+     - 0.00047
+     - 0.034
    * - trim_lsb (uV), trim_code64 (mV)
-     - 309.7, -0.06
-     - 284.8, -0.22
-     - 284.6, -0.28
-     - 310.8, -0.04
+     - 310.6, -0.07
+     - 285.7, -0.17
+     - 285.2, -0.26
+     - 311.6, -0.05
    * - summer_response
      - 0.0048
      - 0.0082
      - 0.0080
      - 0.0048
    * - comparator_decision, slack (ns)
-     - 17.9
-     - 10.0
+     - 18.4
+     - 9.9
      - 10.6
-     - 19.5
+     - 20.1
    * - startup (us)
      - 12.1
      - 8.2
      - 17.9
      - 8.2
 
-Every row is met at every crossing. The OTA2 loop bench first gave no figure at
+Every row is met at every crossing. The OTA2 loop bench once gave no figure at
 ff_hot_low_supply (section 1.15), and its figures above come from the mended bench. That case and
 the lowest OTA1 gain, also at ff_hot_low_supply, are kept as rows at ff_hot with vdd = 1.62 V.
-The trim step comes within 1.2 % of its lower limit at the two low-capacitance, low-supply or
+The trim step comes within 1.6 % of its lower limit at the two low-capacitance, low-supply or
 cold crossings, mostly because of the extraction count of section 1.10.
 
 3. Run time
@@ -368,6 +369,14 @@ is over the 600 s of one ngspice thread that the plan allows, by 3 % to 32 %, so
 fix of the design review stays open in the pending list. The previous revision, with only
 caps_int1 and the switches extracted, took 592 s to 725 s at 168 to 182 points a cycle; the
 extracted OTA1 and CMFB and the step limit account for the rise.
+
+The modulator bench now sets ngspice's device bypass, which skips the evaluation of a device
+whose terminals have not moved. Two copies of the ff_hot, xin = +0.25 deck run side by side on
+a busy machine took 761 s without it and 562 s with it. The loop_w residual rose from 4.0e-4 FS
+to 1.0e-3 FS (largest cycle 0.0028 FS), numerical noise spread over the record with no single
+event, and the conversion error from 6e-5 FS to 1.8e-4 FS, both far inside their rows. At
+ss_cold and xin = -0.5 the bench with bypass still took 741 s with three other runs on the
+machine (signoff sim of revision 3f3f941), so bypass does not bring every corner within 600 s.
 
 4. Sign-off wall time
 =====================

@@ -378,6 +378,43 @@ event, and the conversion error from 6e-5 FS to 1.8e-4 FS, both far inside their
 ss_cold and xin = -0.5 the bench with bypass still took 741 s with three other runs on the
 machine (signoff sim of revision 3f3f941), so bypass does not bring every corner within 600 s.
 
+The clean-clone run of revision 3f3f941 on two workers, with bypass and no other run on the
+machine for most of it, gives the quietest figures of the bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, input
+     - Points per cycle
+     - Analysis time (s)
+   * - tt, +0.25
+     - 222.1
+     - 666
+   * - tt, -0.5
+     - 225.0
+     - 700
+   * - ss_cold, +0.25
+     - 213.1
+     - 703
+   * - ss_cold, -0.5
+     - 215.8
+     - 715
+   * - ff_hot, +0.25
+     - 216.9
+     - 559
+   * - ff_hot, -0.5
+     - 219.1
+     - 565
+   * - tt, short, code 127
+     - 226.4
+     - 571
+
+The ff_hot runs and the trim polarity run are within 600 s; the four runs at tt and ss_cold are
+over it by 11 % to 19 %. In the ss_cold run with bypass, two thirds of the analysis time went into
+loading the devices (498 s of 741 s, 482,124 Newton iterations over 82,622 time points of which
+22,734 were rejected), so a shorter run needs fewer devices or fewer iterations, not a faster
+solver. The run-time fix stays open in the pending list.
+
 4. Sign-off wall time
 =====================
 
@@ -385,7 +422,14 @@ The clean-clone ``signoff run signoff/hazel.toml -j 8`` of revision 0a46e6c took
 time (spec 1391 s, faults 23 s), with no other run on the machine. The trim polarity row's
 modulator run started only 613 s into it, behind the short benches, and ended last; the row now
 comes first among the project's rows so that its run starts earlier. ``signoff run
-signoff/hazel_core.toml -j 3`` of revision d154c8c took 92 s. WALL_TWO_WORKERS
+signoff/hazel_core.toml -j 3`` of revision d154c8c took 92 s.
+
+The clean-clone ``signoff run signoff/hazel.toml -j 2`` of revision 3f3f941 took 4160 s of wall
+time on two workers (spec 4111 s, faults 47 s) and ended SIGNOFF OPEN. For the first 13 minutes
+one hand run of the modulator deck shared the machine; otherwise it ran alone. The run was
+made in a clone of the same tree committed before the commit message was reworded, so its
+files are those of revision 3f3f941. The eight-worker wall time of this revision is that of
+the final clean-clone ``.ci/run``, which the closing note of the issue records.
 
 5. Planted faults
 =================

@@ -67,7 +67,7 @@ The table below lists every finding with its failing case, severity, fix and cov
      - serious
      - pfet_01v8_lvt input pairs in OTA1 and OTA2.
      - Bench ota_op, rows ota1_tail_headroom and ota2_tail_headroom (at least 0.1 V).
-     - met at every corner (least 0.347 V and 0.387 V at ss_cold, signoff sim of revision 1efe9ac)
+     - met at every corner (least 0.347 V and 0.387 V at ss_cold, clean-clone run of revision 3f3f941)
    * - R7
      - The loop is unstable above about 0.86 FS.
      - serious
@@ -86,20 +86,20 @@ The table below lists every finding with its failing case, severity, fix and cov
      - Each whole-modulator transient is bounded in time points per cycle, and faults aim at
        short benches.
      - Recorded in the design notes, sections on run time and wall time.
-     - pending, the extracted runs take 686 s to 790 s on eight busy workers and 616 s to 654 s in quieter runs, against 600 s (design notes, run time)
+     - pending, the extracted runs take 559 s to 715 s on a quiet machine (two workers), over 600 s at tt and ss_cold (design notes, run time)
    * - R10
      - The double integrator's zeros move as the square root of any hold error or finite gain.
      - serious
      - OTA1 DC gain at least 66 dB over +-0.45 V a side, holds within 1.5 fF after extraction.
      - Bench ota1_gain, rows ota1_dc_gain and ota1_dc_gain_low_supply; drawn-core configuration,
        bench caps_transfer, goal hold_match on the extracted caps_int1.
-     - met at every corner (OTA1 at least 70.8 dB, and 67.2 dB at ff_hot and 1.62 V, clean-clone run of revision 0a46e6c; extracted holds within 0.16 fF of CI, drawn-core run of revision d154c8c)
+     - met at every corner (OTA1 at least 70.8 dB, and 67.2 dB at ff_hot and 1.62 V, clean-clone run of revision 3f3f941; extracted holds within 0.16 fF of CI, drawn-core run of revision d154c8c)
    * - R11
      - OTA1's output stack lacked headroom at ss_cold with the output common mode at 0.9 V.
      - minor
      - vcm 0.8 V, vrefp 1.2 V and vrefn 0.4 V, low-overdrive output stack.
      - Bench ota1_gain at ss_cold, row ota1_dc_gain.
-     - met (73.0 dB at ss_cold, clean-clone run of revision 0a46e6c)
+     - met (73.0 dB at ss_cold, clean-clone run of revision 3f3f941)
    * - S1
      - With the c and d branches open, feed-forward and noise coupling still form a first-order
        loop whose sinc2 mean meets the conversion rows, so no row of the plan sees a missing
@@ -108,7 +108,7 @@ The table below lists every finding with its failing case, severity, fix and cov
      - The modulator bench samples x, w, v and y in every cycle and reports the residuals of
        both loop recurrences. The d pair is crossed, so it gives d w[n-1] with d = -0.3.
      - Rows loop_w_recurrence and loop_v_recurrence on the modulator bench at every corner.
-     - met at every corner (loop_w at most 4.0e-4 FS and loop_v at most 0.0052 FS, clean-clone run of revision 0a46e6c)
+     - met at every corner (loop_w at most 1.0e-3 FS and loop_v at most 0.0053 FS, clean-clone run of revision 3f3f941)
    * - S2
      - Trim polarity was undefined, and no transistor run ever drove trim or short.
      - serious
@@ -127,7 +127,7 @@ The table below lists every finding with its failing case, severity, fix and cov
      - Bench switches, rows tgate_ron, tgate_small_ron, nswitch_ron and bootstrap_ron at every
        corner; drawn-core goal input_switch_ron; rows settling, ota1_stability and
        loop_w_recurrence at ss_cold. Off-leakage at ff_hot in hand runs (design notes).
-     - met at every corner (at ss_cold tgate 3.41 kohm, tgate_small 16.8 kohm, nswitch 5.24 kohm, bootstrapped switch 0.312 kohm, settling 0.0044 %, OTA1 86.5 deg, loop_w 4.0e-4 FS, clean-clone run of revision 0a46e6c)
+     - met at every corner (at ss_cold tgate 3.41 kohm, tgate_small 16.8 kohm, nswitch 5.24 kohm, bootstrapped switch 0.312 kohm, settling 0.0044 %, OTA1 86.5 deg, loop_w 6.5e-4 FS, clean-clone run of revision 3f3f941)
    * - F2
      - OTA1 at 60 dB leaves the SQNR on the edge of its budget, and hold mismatch moves it by
        several dB.
@@ -151,7 +151,7 @@ The table below lists every finding with its failing case, severity, fix and cov
        the trim step; the kit's mismatch models checked for capacitor and resistor mismatch
        (design notes, mismatch in the kit's models).
      - Rows offset_sampled, comparator_threshold and trim_lsb_sampled, each sample printed.
-     - met (at tt over 8 samples: offset -5.94 mV to +9.27 mV, thresholds -6.0 mV to +7.0 mV, trim step 298.5 uV to 300.0 uV, clean-clone run of revision 0a46e6c)
+     - met (at tt over 8 samples: offset -5.94 mV to +9.27 mV, thresholds -6.0 mV to +7.0 mV, trim step 298.5 uV to 300.0 uV, clean-clone run of revision 3f3f941)
    * - F5
      - Latch loads sized for the simulator hide a simulator setting.
      - minor
@@ -159,7 +159,7 @@ The table below lists every finding with its failing case, severity, fix and cov
        ngspice's charge tolerance; the decision time is measured.
      - Row comparator_decision (slack of the decision at 1 mV overdrive against the start of
        phase 2) at every corner.
-     - met (slack at least 11.0 ns (ff_hot), 20.1 ns at ss_cold, clean-clone run of revision 0a46e6c)
+     - met (slack at least 11.0 ns (ff_hot), 20.1 ns at ss_cold, clean-clone run of revision 3f3f941)
 
 3. Recorded runs
 ================

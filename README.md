@@ -36,22 +36,21 @@ and are listed in `signoff/pending`.
 
 ## 2. Results
 
-The figures below come from one `signoff run signoff/hazel.toml -j 8` of revision 0a46e6c in a
-clean clone (1415 s of wall time), with the benches named in `signoff/hazel.toml`, except the two
-tail-headroom rows, whose bench was mended after that run (design notes, section 1.20) and which
-come from `signoff sim ... ota_op` of revision 1efe9ac at each corner. In every bench OTA1, its
-CMFB, the bootstrapped input switches and caps_int1 are simulated as extracted from the drawn
-core (Magic, capacitance only), and the other blocks from their transistor schematics with
-junction areas and estimated wire loads; signoff's figure labels say "schematic" for the whole
-configuration, and its notes name the blocks that stay schematic. The sampled rows use the
-kit's mismatch models at tt with 8 fixed seeds. No figure comes from the model yet.
+The figures below come from one `signoff run signoff/hazel.toml -j 2` of revision 3f3f941 in a
+clean clone (SIGNOFF OPEN, 4160 s of wall time on two workers), with the benches named in
+`signoff/hazel.toml`. In every bench OTA1, its CMFB, the bootstrapped input switches and
+caps_int1 are simulated as extracted from the drawn core (Magic, capacitance only), and the
+other blocks from their transistor schematics with junction areas and estimated wire loads;
+signoff's figure labels say "schematic" for the whole configuration, and its notes name the
+blocks that stay schematic. The sampled rows use the kit's mismatch models at tt with 8 fixed
+seeds. No figure comes from the model yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| conversion, error at xin = +0.25 (FS) | within 0.02 | +0.0001 | -0.0001 | +0.0001 | met |
-| conversion, error at xin = -0.5 (FS) | within 0.02 | -0.0002 | -0.0001 | -0.0002 | met |
-| conversion_typical (FS) | within 0.02 | +0.0001, -0.0002 | | | met |
-| power at xin = +0.25 (uW) | at most 250 | 101.6 | | | met (stretch 150 met) |
+| conversion, error at xin = +0.25 (FS) | within 0.02 | +0.0000 | +0.0000 | +0.0002 | met |
+| conversion, error at xin = -0.5 (FS) | within 0.02 | -0.0004 | -0.0001 | -0.0004 | met |
+| conversion_typical (FS) | within 0.02 | +0.0000, -0.0004 | | | met |
+| power at xin = +0.25 (uW) | at most 250 | 101.7 | | | met (stretch 150 met) |
 | settling error after 800 ns (%) | at most 0.1 | 0.0060 | 0.0044 | 0.0063 | met |
 | startup, time to a valid bitstream (us) | at most 50 | 10.1 | 17.9 | 10.1 | met |
 | ota1_stability, differential phase margin (deg) | at least 60 | 83.4 | 86.5 | 82.6 | met |
@@ -65,8 +64,8 @@ kit's mismatch models at tt with 8 fixed seeds. No figure comes from the model y
 | summer_response, impulse deviation | at most 0.05 | 0.0025 | 0.0048 | 0.0083 | met |
 | trim_lsb, input-referred step (uV) | 281.25 to 343.75 | 299.5 | 309.6 | 288.2 | met |
 | trim_code64, second difference (mV) | within 1 | -0.087 | -0.089 | -0.102 | met |
-| loop_w_recurrence, rms residual (FS) | at most 0.02 | 3.9e-4, 3.4e-4 | 4.0e-4, 3.6e-4 | 4.0e-4, 4.0e-4 | met |
-| loop_v_recurrence, rms residual (FS) | at most 0.02 | 4.2e-4, 5.3e-4 | 0.0045, 0.0052 | 0.0045, 0.0052 | met |
+| loop_w_recurrence, rms residual (FS) | at most 0.02 | 6.9e-4, 7.0e-4 | 6.3e-4, 6.5e-4 | 1.0e-3, 7.9e-4 | met |
+| loop_v_recurrence, rms residual (FS) | at most 0.02 | 5.3e-4, 6.2e-4 | 0.0045, 0.0052 | 0.0047, 0.0053 | met |
 | trim_polarity, mean with short, xin = -0.5, code 127 (FS) | 0.0146 to 0.0346 | 0.0236 | | | met |
 | tgate_ron, worst over 0.4 V to 1.2 V (kohm) | at most 6.7 | 0.963 | 3.41 | 0.529 | met |
 | tgate_small_ron (kohm) | at most 40 | 4.33 | 16.8 | 2.26 | met |
@@ -81,7 +80,8 @@ kit's mismatch models at tt with 8 fixed seeds. No figure comes from the model y
 Where a cell holds two figures, they are for xin = +0.25 and -0.5 (or OTA1 and OTA2). The
 modulator runs at xin = +0.25 and -0.5 are the same runs for the conversion, power and
 recurrence rows. The planted fault (the summer's d pair on its own side) was caught in the same
-run.
+run (impulse error 1.75 to 1.83 against 0.05). The loop residuals include the numerical noise of
+the bench's device bypass (design notes, run time).
 
 The drawn core (doc/core.png, made by `make picture`) is judged by `signoff run
 signoff/hazel_core.toml` of kind analog: DRC zero and an LVS match for every drawn block, and its

@@ -58,18 +58,14 @@ L2p    s2p   in2p  1e9
 L2n    s2n   in2n  1e9
 L2c    s2c   cm2   1e9
 
-* OTA1 is simulated extracted, and extraction renumbers its devices, so its tail and input
-* device are read through replicas: the same kit device and size, with every terminal forced to
-* the voltage that the drawn device sees. The replicas draw their current from bench sources and
-* load no node of the amplifier. This bench runs without mismatch, so a replica is its original.
+* OTA1 is simulated extracted, and extraction renumbers its devices, so its tail is read through
+* a replica: the same kit device and size, with every terminal forced to the voltage that the
+* drawn tail sees. The replica draws its current from a bench source and loads no node of the
+* amplifier. This bench runs without mismatch, so the replica is its original.
 Vr1s   r1s   0     {vdd}
 Er1g   r1g   0     value={v(vbp)}
 Er1d   r1d   0     value={v(xo1.tail)}
-XR1T   r1d   r1g   r1s   r1s   sky130_fd_pr__pfet_01v8      w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
-Er1t   r1t   0     value={v(xo1.tail)}
-Er1i   r1i   0     value={v(in1p)}
-Er1f   r1f   0     value={v(xo1.foldn)}
-XR1P   r1f   r1i   r1t   r1t   sky130_fd_pr__pfet_01v8_lvt  w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+XR1T   r1d   r1g   r1s   r1s   sky130_fd_pr__pfet_01v8      w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ OTA1's XMTAIL, size and junctions copied
 
 * next-stage loads, phase 1
 C1p    o1p   vcmi  3.13p
@@ -88,18 +84,11 @@ let vds2 = abs(@m.xo2.xmtail.msky130_fd_pr__pfet_01v8[vdsat])
 let m1 = vsd1-vds1
 let m2 = vsd2-vds2
 
-* supply currents and transconductance
+* supply currents, for the operating-point check below
 let i1 = -i(vdd1)*1e6
 let i2 = -i(vdd2)*1e6
-let ib = -i(vddb)*1e6
-let gm1 = @m.xr1p.msky130_fd_pr__pfet_01v8_lvt[gm]*1e6
-let gm2 = @m.xo2.xminp.msky130_fd_pr__pfet_01v8_lvt[gm]*1e6
 let cm1 = 0.5*(v(o1p)+v(o1n))
 let cm2 = 0.5*(v(o2p)+v(o2n))
-let fold1 = v(xo1.foldp)
-let fold2 = v(xo2.foldp)
-let src1 = v(vdd1)-v(xo1.srcp)
-let src2 = v(vdd2)-v(xo2.srcp)
 
 * A transient fallback or a stray solution would leave the servos off their targets: then the
 * margins are withdrawn, so the missing figures void the run.
@@ -115,13 +104,6 @@ echo "ota1_tail_margin_v = $&m1"
 echo "ota2_tail_margin_v = $&m2"
 echo "ota1_idd_ua = $&i1"
 echo "ota2_idd_ua = $&i2"
-echo "bias_idd_ua = $&ib"
-echo "ota1_gm_us = $&gm1"
-echo "ota2_gm_us = $&gm2"
-echo "ota1_fold_v = $&fold1"
-echo "ota2_fold_v = $&fold2"
-echo "ota1_load_vsd_v = $&src1"
-echo "ota2_load_vsd_v = $&src2"
 .endc
 
 .end

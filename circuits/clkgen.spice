@@ -77,12 +77,12 @@ XG4  ph1e eb vss vss vdd vdd p1beb sky130_fd_sc_hd__nand2_1 $ early odd
 XG4I p1beb vss vss vdd vdd p1be sky130_fd_sc_hd__inv_1
 * The phase-2 gates take e2, a copy of e made while phase 1 runs, because e itself changes as
 * ph2 falls: gated with e, a 3 ns sliver of phase 2 reached the idle pair member at ff_hot.
-XP2S ph1 e   vss vss vdd vdd e2sb sky130_fd_sc_hd__nand2_1 $ phase-2 enable latch, set, open in phase 1
-XP2R ph1 eb  vss vss vdd vdd e2rb sky130_fd_sc_hd__nand2_1 $ phase-2 enable latch, reset, open in phase 1
-XP2A e2sb e2b vss vss vdd vdd e2  sky130_fd_sc_hd__nand2_1 $ phase-2 enable latch, even
-XP2B e2rb e2  vss vss vdd vdd e2b sky130_fd_sc_hd__nand2_1 $ phase-2 enable latch, odd
-XCP2  e2  vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF latch load, as for e
-XCP2B e2b vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF latch load
+XP2S ph1 e   vss vss vdd vdd e2sb sky130_fd_sc_hd__nand2_1 $ phase-2 enable latch, set, open in phase 1; minimum size, it drives one latch input
+XP2R ph1 eb  vss vss vdd vdd e2rb sky130_fd_sc_hd__nand2_1 $ phase-2 enable latch, reset, open in phase 1; minimum size, it drives one latch input
+XP2A e2sb e2b vss vss vdd vdd e2  sky130_fd_sc_hd__nand2_1 $ phase-2 enable latch, even; minimum size as in the e latch, it has the whole of phase 1 to settle
+XP2B e2rb e2  vss vss vdd vdd e2b sky130_fd_sc_hd__nand2_1 $ phase-2 enable latch, odd; minimum size as in the e latch, it has the whole of phase 1 to settle
+XCP2  e2  vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF latch load, keeps the flip above the charge tolerance as for e
+XCP2B e2b vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF latch load, keeps the flip above the charge tolerance as for eb
 XG5  ph2  e2b vss vss vdd vdd p2ab  sky130_fd_sc_hd__nand2_1 $ phase 2 even
 XG5I p2ab vss vss vdd vdd p2a   sky130_fd_sc_hd__inv_1
 XG6  ph2  e2 vss vss vdd vdd p2bb  sky130_fd_sc_hd__nand2_1 $ phase 2 odd

@@ -191,13 +191,15 @@ against 190 to 203 points and 616 s to 663 s before.
 1.17 Extraction renamed the devices that the operating-point bench read
 -------------------------------------------------------------------------
 
-The ota_op bench read the tail's and the input pair's V_DS and V_DSAT through the hierarchical
-device names of the schematic. Once OTA1 was simulated as extracted, those names no longer
-existed, and the two tail-headroom rows gave no value at any corner in the CI run. The bench now
-builds replicas of the tail and of one input device, with the same sizes, whose terminals follow
-the extracted OTA1's nodes through voltage-controlled sources, and reads the replicas. On the
-schematic at ss_cold the replica gave the same V_DSAT as the device itself (0.0974 V, a hand
-run with ``signoff sim ... --schematic``).
+The ota_op bench read the tail's V_DSAT and the input pair's transconductance through the
+hierarchical device names of the schematic. Once OTA1 was simulated as extracted, those names
+no longer existed, and the two tail-headroom rows gave no value at any corner in the CI run. The
+bench now builds a replica of the tail, with the same size, whose terminals follow the extracted
+OTA1's nodes through voltage-controlled sources, and reads the replica. On the schematic at
+ss_cold the replica gave the same V_DSAT as the device itself (0.0974 V, a hand
+run with ``signoff sim ... --schematic``). The bench also printed the input pairs'
+transconductance, the bias current, the folding-node voltages and the load drops, which fed no row; they were
+dropped, with the replica of the input device that the extracted OTA1 would have needed.
 
 1.18 The planted fault stopped applying
 ---------------------------------------
@@ -222,7 +224,7 @@ drawn inside the CMFB; it is now listed with no layout of its own.
 1.20 The operating-point bench found a dead bias at ss_cold
 ------------------------------------------------------------
 
-With the replicas of section 1.17 the ota_op bench met its rows at tt, but in the clean-clone
+With the replica of section 1.17 the ota_op bench met its rows at tt, but in the clean-clone
 run of revision 0a46e6c it gave no value at ss_cold and ff_hot. At ss_cold Newton settled with
 the CMFB node of OTA1 at -1.6 V, ibias at -0.72 V and no current in either OTA, so the bench's
 own operating-point check refused the figures; at ff_hot the operating point did not converge.

@@ -203,6 +203,13 @@ class Modulator:
     def v_fs(self):
         return 2 * self.vh / FS
 
+    def offset_factor(self):
+        # Ct2 - Ct1 over Cs, averaged over the two members of the pair
+        return (self.cs + self.ch1 + sum(self.ch2) / 2 + self.ctrim) / self.cs
+
+    def offset_input_v(self):
+        return self.offset * self.offset_factor()
+
     def trim_v(self, code):
         if isinstance(code, bool) or int(code) != code or not 0 <= code < TRIM_CODES:
             raise ModelError(f"trim code {code!r} outside 0 to {TRIM_CODES - 1}")

@@ -77,3 +77,19 @@ crossings: layout
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Model sweeps
+# ----------------------------------------------------------------------------
+
+# DC and sine sweeps with the MSA, e.g. make model-sweep PARAMS=build/model/tt.json
+PARAMS ?= ideal
+
+.PHONY: model-sweep model-plots
+
+model-sweep:
+	$(PYTHON) -m model.sweep $(PARAMS) --out build/model-sweep
+
+# committed figures in doc/plots
+model-plots:
+	$(PYTHON) -m model.plots $(PARAMS) --out doc/plots

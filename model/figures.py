@@ -87,23 +87,27 @@ def split_band(spectrum, signal_bin, points=POINTS, osr=OSR, harmonics=False):
 
 def sine_records(params, dbfs, seeds=RECORD_SEEDS, ktc=True, points=POINTS, cycles=SIGNAL_CYCLES,
                  harmonics=False):
-    """Signal and in-band noise power of each record, FS^2, and the bitstreams."""
+    """Signal and in-band noise power of each record (FS^2), its bitstream and its clipped cycles."""
     results = []
     for seed in seeds:
         # Each record also starts the tone at its own phase, so records differ without noise.
         phase = 2 * np.pi * np.random.default_rng(seed).random()
         x = sine(dbfs, points, cycles, phase=phase)
-        y = Modulator(params, seed=seed, ktc=ktc).run(x)[-points:]
+        modulator = Modulator(params, seed=seed, ktc=ktc)
+        y = modulator.run(x)[-points:]
         signal, noise = split_band(power_spectrum(y), cycles, points, harmonics=harmonics)
-        results.append((signal, noise, y))
+        results.append((signal, noise, y, modulator.clipped))
     return results
 
 
-def sndr_db(params, dbfs=-6.0, seeds=RECORD_SEEDS, ktc=True):
-    records = sine_records(params, dbfs, seeds, ktc)
+def ratio_db(records):
     signal = np.mean([record[0] for record in records])
     noise = np.mean([record[1] for record in records])
     return 10 * math.log10(signal / noise)
+
+
+def sndr_db(params, dbfs=-6.0, seeds=RECORD_SEEDS, ktc=True):
+    return ratio_db(sine_records(params, dbfs, seeds, ktc))
 
 
 def inband_noise(params, dbfs=-60.0, seeds=RECORD_SEEDS, ktc=True):

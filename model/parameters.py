@@ -212,3 +212,8 @@ def offset_factor(params):
     switched = (params.mean("cs") + params.mean("ch1")
                 + 0.5 * (params.mean("ch2a") + params.mean("ch2b")) + params.mean("ctrim"))
     return switched / params.mean("cs")
+
+
+def load(source):
+    """Parameters from a JSON file, or the nominal design for the name ideal."""
+    return ideal() if source == "ideal" else Parameters.from_json(source)

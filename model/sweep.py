@@ -49,10 +49,10 @@ def sine_sweep(params, levels=SINE_DBFS, records=SWEEP_RECORDS):
 def dc_msa(rows):
     """Largest |x| on the grid below which every DC input, of either sign, stays bounded."""
     msa = 0.0
-    for row in sorted(rows, key=lambda row: abs(row["x_fs"])):
-        if row["clipped"]:
+    for magnitude in sorted({abs(row["x_fs"]) for row in rows}):
+        if any(row["clipped"] for row in rows if abs(row["x_fs"]) == magnitude):
             break
-        msa = abs(row["x_fs"])
+        msa = magnitude
     return msa
 
 

@@ -223,7 +223,8 @@ def test_ota1_white_noise_reaches_the_input_with_the_capacitor_factor():
     params = ideal().replace(ota1_white_v2=white)
     noise = figures.inband_noise(params, seeds=NOISE_SEEDS, ktc=False) \
         - figures.inband_noise(ideal(), seeds=NOISE_SEEDS, ktc=False)
-    # Held from phase 2 into phase 1, so CI sees only its first difference
+    # The noise is held from phase 2 into phase 1, so CI's share enters as a first
+    # difference and adds about 0.4 dB in the band, inside the tolerance.
     expected = white * offset_factor(params)**2 / figures.OSR / FS**2
     assert 10 * math.log10(noise / expected) == pytest.approx(0.0, abs=0.75)
 

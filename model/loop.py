@@ -171,6 +171,8 @@ class Modulator:
         # Noise, kT/C as charge on each summing node. Counted per side and
         # cycle: two events for every switched capacitor (its sampling and
         # its transfer), so 4kTC differential. CI and csum are never sampled.
+        # The OTA noise figures are estimates from .noise, drawn once a cycle
+        # and held from phase 2 through the next phase 1.
         kt = BOLTZMANN * (params.temp_c + KELVIN) if ktc else 0.0
         self.ktc = ktc
         rng = np.random.default_rng(seed)

@@ -175,13 +175,14 @@ class Modulator:
         # and held from phase 2 through the next phase 1.
         kt = BOLTZMANN * (params.temp_c + KELVIN) if ktc else 0.0
         self.ktc = ktc
-        rng = np.random.default_rng(seed)
+        # Each source draws from its own stream, so turning one on leaves the others alone.
+        streams = [np.random.default_rng(child) for child in np.random.SeedSequence(seed).spawn(4)]
         ktc1 = 4 * kt * (self.cs + self.ch1 + sum(self.ch2) / 2 + self.ctrim)
         ktc2 = 4 * kt * (self.cf + self.cff + self.cc + sum(self.cd) / 2 + sum(self.ce) / 2 + self.cy)
-        self.charge1 = Source(rng, math.sqrt(ktc1))
-        self.charge2 = Source(rng, math.sqrt(ktc2))
-        self.noise1 = Source(rng, math.sqrt(params.ota1_white_v2), params.ota1_flicker_k)
-        self.noise2 = Source(rng, math.sqrt(params.ota2_white_v2), params.ota2_flicker_k)
+        self.charge1 = Source(streams[0], math.sqrt(ktc1))
+        self.charge2 = Source(streams[1], math.sqrt(ktc2))
+        self.noise1 = Source(streams[2], math.sqrt(params.ota1_white_v2), params.ota1_flicker_k)
+        self.noise2 = Source(streams[3], math.sqrt(params.ota2_white_v2), params.ota2_flicker_k)
 
         self.cycle = 0
         self.y = 0

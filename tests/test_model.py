@@ -218,6 +218,13 @@ def test_flicker_block_variance():
     assert np.var(np.concatenate(blocks)) == pytest.approx(expected, rel=0.05)
 
 
+def test_noise_sources_draw_apart():
+    plain = Modulator(ideal())
+    noisy = Modulator(ideal().replace(ota1_white_v2=1e-9, ota2_flicker_k=1e-12))
+    assert [plain.charge1.next() for _ in range(5000)] == [noisy.charge1.next() for _ in range(5000)]
+    assert noisy.noise1.next() != 0.0 and plain.noise1.next() == 0.0
+
+
 def test_ota1_white_noise_reaches_the_input_with_the_capacitor_factor():
     white = 1e-8
     params = ideal().replace(ota1_white_v2=white)

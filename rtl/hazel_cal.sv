@@ -191,7 +191,7 @@ module hazel_cal (
         end else if (overload) begin
             run_length <= '0;
             run_code   <= '0;
-            clear_left <= 3'(CLEAR_CYCLES - 1);
+            clear_left <= 3'(CLEAR_CYCLES);
             clear      <= 1'b1;
         end else begin
             run_code   <= code;

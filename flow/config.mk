@@ -28,7 +28,7 @@ export FAST_LIB_FILES = $(HAZEL_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export CORE_UTILIZATION       = 40
 export PLACE_DENSITY          = 0.6
-export HOLD_SLACK_MARGIN      = 0.1
+export HOLD_SLACK_MARGIN      = 0.25
 export SETUP_SLACK_MARGIN     = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(HAZEL_ROOT)/flow/post_cts.tcl

@@ -26,10 +26,10 @@ module hazel_cal (
     localparam int          CLEAR_CYCLES = 4;
     localparam logic [6:0]  TRIM_START   = 7'd64;
 
-    // The ideal loop's longest run of equal nonzero codes is 12 at a DC input of 0.86 FS (the MSA)
-    // and 13 for a sine of that amplitude, and the model gives about the same. A diverged loop
-    // repeats one code for thousands of cycles, so 64 leaves a margin of five against a false clear
-    // and still clears within 125 us.
+    // In the loop model the longest run of equal nonzero codes is 18 at a DC input of 0.86 FS (the
+    // MSA), 13 for a sine of that amplitude and 23 at 0.9 FS. A diverged loop repeats one code for
+    // thousands of cycles, so a run of 64 is more than three times the longest at the MSA and still
+    // clears within 125 us.
     localparam int          OVERLOAD_RUN = 64;
 
     // ------------------------------------------------------------------------

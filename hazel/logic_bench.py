@@ -50,6 +50,7 @@ def parse_reset(text):
 
 
 def reset_test(work, rtl=RTL):
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     commands = work / "reset.cmd"
     commands.write_text(f"+timescale+{TIMESCALE}\n")
@@ -89,7 +90,7 @@ def count_failures(results_xml, checks_log):
 
     # A test that stopped before its checks were recorded counts once.
     crashed = max(0, failed_cases - len(with_failures))
-    return len(failed_checks) + crashed, len(cases), len(records)
+    return len(failed_checks) + crashed, len(cases), sum(1 for r in records if "ok" in r)
 
 
 def cocotb_bench(work, rtl=RTL):
@@ -100,6 +101,7 @@ def cocotb_bench(work, rtl=RTL):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise BenchError("Icarus Verilog is not installed")
 
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     checks = work / "checks.jsonl"
     results = work / "results.xml"

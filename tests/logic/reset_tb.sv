@@ -28,6 +28,7 @@ module reset_tb;
     int                     count;
     int                     valid_seen;
     int                     clear_seen;
+    int                     checked;
     bit                     checking;
 
     assign outputs = {short, trim, clear, cal_done, data, data_valid};
@@ -67,6 +68,7 @@ module reset_tb;
 
     always @(negedge clk) begin
         if (checking) begin
+            checked++;
             for (int i = 0; i < OUTPUT_BITS; i++)
                 if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                     unknown[i] = 1'b1;
@@ -82,6 +84,7 @@ module reset_tb;
         cycle      = 0;
         valid_seen = 0;
         clear_seen = 0;
+        checked    = 0;
         checking   = 0;
         yp         = 1'bx;
         yn         = 1'bx;
@@ -100,7 +103,7 @@ module reset_tb;
                 count++;
                 $display("unknown output bit %0d", i);
             end
-        $display("checked_cycles = %0d", RUN_CYCLES + RESET_CYCLES - 5);
+        $display("checked_cycles = %0d", checked);
         $display("valid_strobes = %0d", valid_seen);
         $display("overload_clear_cycles = %0d", clear_seen);
         $display("unknown_outputs = %0d", count);

@@ -23,8 +23,8 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 [all_inputs]
 set_load 0.05 [all_outputs]
 
-# The comparators change yp and yn at their strobe, the falling edge of clk, and settle within a
-# tenth of a period.
+# The comparators change yp and yn at their strobe, the falling edge of clk, and the constraint
+# gives them a tenth of a period to settle.
 set_input_delay -clock clk -max [expr {0.6 * $period}] [get_ports {yp yn}]
 set_input_delay -clock clk -min [expr {0.5 * $period}] [get_ports {yp yn}]
 

@@ -24,6 +24,7 @@ module hazel_cal (
     localparam int          DECIMATION   = 128;
     localparam int          WIDTH        = 22;
     localparam int          CLEAR_CYCLES = 4;
+    localparam int          CLEAR_START  = 3;
     localparam logic [6:0]  TRIM_START   = 7'd64;
 
     // In the loop model the longest run of equal nonzero codes is 18 at a DC input of 0.86 FS (the
@@ -99,8 +100,9 @@ module hazel_cal (
     logic                    step_end;
     logic                    too_high;
 
-    assign step_end = !cal_done && step_cycle == 11'(STEP_CYCLES - 1);
-    assign result   = integral2_next - (middle << 1);
+    assign step_end         = !cal_done && step_cycle == 11'(STEP_CYCLES - 1);
+    assign integrator_clear = step_end || (!cal_done && step_cycle == 11'd0);
+    assign result           = integral2_next - (middle << 1);
 
     // A higher code moves the mean positive, so a positive result clears the bit under test.
     assign too_high = result > 0;
@@ -162,14 +164,13 @@ module hazel_cal (
             end
         end
 
-    assign integrator_clear = step_end || (!cal_done && step_cycle == 11'd0);
-
     // ------------------------------------------------------------------------
     // Clear at start-up and after overload
     // ------------------------------------------------------------------------
 
     // clear is a register output because it resets CI and the holds directly, so it must not
-    // glitch.
+    // glitch. After reset it falls on the fourth rising edge after the first one (two go to the
+    // synchronizer), a quarter cycle after the modulator bench releases it.
     logic [6:0]        run_length;
     logic signed [1:0] run_code;
     logic [2:0]        clear_left;
@@ -181,7 +182,7 @@ module hazel_cal (
         if (!reset_n) begin
             run_length <= '0;
             run_code   <= '0;
-            clear_left <= 3'(CLEAR_CYCLES);
+            clear_left <= 3'(CLEAR_START);
             clear      <= 1'b1;
         end else if (clear_left != 0) begin
             run_length <= '0;

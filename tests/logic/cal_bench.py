@@ -25,6 +25,7 @@ DECIMATION       = 128
 DATA_WINDOW      = 255
 DATA_FULL_SCALE  = 16384
 CLEAR_CYCLES     = 4
+CLEAR_START      = 4
 SYNC_CYCLES_MAX  = 3
 RESIDUAL_MAX_V   = 0.5e-3
 TIE_BAND_LSB     = 0.1
@@ -238,8 +239,7 @@ async def calibrate(dut, check, harness, offset_v=None):
     check("known_outputs", harness.unknown == 0, f"{harness.unknown} unknown reads")
 
     first_low = harness.clear.index(0) if 0 in harness.clear else None
-    check("clear_after_reset", harness.clear[0] == 1 and first_low is not None
-          and CLEAR_CYCLES <= first_low <= CLEAR_CYCLES + SYNC_CYCLES_MAX, f"clear low from cycle {first_low}")
+    check("clear_after_reset", harness.clear[0] == 1 and first_low == CLEAR_START, f"clear low from cycle {first_low}")
     check("no_clear_during_calibration", not harness.clear_pulses(start=1)
           or harness.clear_pulses(start=1)[0][0] >= end, "")
 

@@ -105,10 +105,11 @@ def figures(work):
 # ----------------------------------------------------------------------------
 
 def main():
-    work = ROOT / "build" / "flow" / "orfs"
+    run = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow")
+    work = run / "orfs"
     environment = dict(os.environ, HAZEL_FLOW_DIR=str(work))
-    log = Path(os.environ.get("SIGNOFF_DIR") or work.parent) / "flow.log"
-    log.parent.mkdir(parents=True, exist_ok=True)
+    log = run / "flow.log"
+    run.mkdir(parents=True, exist_ok=True)
     try:
         with open(log, "w") as output:
             result = subprocess.run([str(SCRIPT)], cwd=ROOT, env=environment, stdout=output,

@@ -152,6 +152,7 @@ class Harness:
 
     def __init__(self, dut, params):
         self.dut = dut
+        self.params = params
         self.modulator = loop.Modulator(params, seed=SEED_LOOP)
         self.pin = lambda n: 0.0
         self.codes = []
@@ -275,17 +276,14 @@ async def calibrate(dut, check, harness, offset_v=None):
     finals = sorted(possible_finals(residual_lsb))
     check("final_code", final in finals, f"final {final}, possible {finals}")
 
-    residual_v = model_mean_fs(harness.modulator_params, final) * FS_V
+    residual_v = model_mean_fs(harness.params, final) * FS_V
     check("residual", abs(residual_v) <= RESIDUAL_MAX_V,
           f"offset {offset_v * 1e3:+.4f} mV, code {final}, residual {residual_v * 1e3:+.4f} mV")
     return final
 
 
 def harness_for(dut, offset_v):
-    params = offsets().params(offset_v)
-    harness = Harness(dut, params)
-    harness.modulator_params = params
-    return harness
+    return Harness(dut, offsets().params(offset_v))
 
 
 # ----------------------------------------------------------------------------
@@ -405,7 +403,7 @@ async def data_output(dut):
     check("trim_held", len(set(harness.trim[end:])) == 1, f"codes {sorted(set(harness.trim[end:]))}")
 
     values = np.array([harness.data[n] for n in strobes], dtype=float) / DATA_FULL_SCALE
-    residual_fs = model_mean_fs(harness.modulator_params, harness.trim[end], 0.0)
+    residual_fs = model_mean_fs(harness.params, harness.trim[end], 0.0)
     mean = float(values.mean()) if values.size else float("nan")
     check("data_level", values.size and abs(mean - 0.25 - residual_fs) < 0.005,
           f"mean {mean:.5f} FS, expected {0.25 + residual_fs:.5f}")

@@ -84,7 +84,10 @@ Cyn yn 0 10f
 * Device bypass skips the model evaluation of a device whose terminals have not moved. It cut
 * the analysis time by about a quarter at ff_hot and raised the loop_w residual from 4.0e-4 FS
 * to 1.0e-3 FS of numerical noise, against the row's 0.02 (design notes, run time).
-.options bypass=1
+* trtol at twice its default loosens the truncation-error step control, which rejected about a
+* quarter of all time points. It cut the iterations at ss_cold by 29 % and left the sinc2 mean,
+* power and loop residuals where they were (design notes, run time).
+.options bypass=1 trtol=14
 .tran {period/8} {tstop} 0 {period/32} uic
 
 .control

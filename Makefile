@@ -10,7 +10,7 @@ PYTHON  ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN   := caps_int1 bootstrap_switch ota1 cmfb
 
-.PHONY: all layout picture modulator bench test pytest signoff pending short-check crossings clean
+.PHONY: all layout picture modulator bench test pytest signoff pending short-check overload-check crossings clean
 
 # whole modulator at the typical corner
 all: modulator
@@ -61,6 +61,10 @@ short-check: layout
 	signoff sim $(CONFIG) modulator --corner tt -j 2 --at xin=0.5 --at short=1 --at trim=64 --out build/make/short-on
 	signoff sim $(CONFIG) modulator --corner tt -j 2 --at xin=0 --at short=0 --at trim=64 --out build/make/short-ref
 	$(PYTHON) -m hazel.short_check build/make/short-on build/make/short-ref
+
+# whole modulator past its maximum stable amplitude, once outside CI
+overload-check: layout
+	signoff sim $(CONFIG) modulator --corner tt -j 2 --at xin=0.95 --out build/make/overload
 
 # each block's shortest bench at the crossings of the ranges
 CROSSINGS        := ss_cold_high_supply ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high

@@ -97,3 +97,20 @@ model-sweep:
 # committed figures in doc/plots
 model-plots:
 	$(PYTHON) -m model.plots $(PARAMS) --out doc/plots
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+
+# results tables and figures from a sign-off run, e.g. make datasheet RUN=../clone REVISION=4f7ba34
+.PHONY: datasheet plots run-given
+
+run-given:
+	@test -n "$(RUN)" -a -n "$(REVISION)" || { echo "give the run's project root and revision: RUN=... REVISION=..."; exit 1; }
+
+datasheet: run-given
+	$(PYTHON) -m hazel.datasheet $(RUN) $(REVISION) --out doc/datasheet_results.rst
+
+# committed figures in doc/plots
+plots: run-given
+	$(PYTHON) -m hazel.plots $(RUN) $(REVISION) --out doc/plots

@@ -1,14 +1,16 @@
 # ============================================================================
-# test_datasheet.py       Datasheet results tables from a sign-off run
+# test_datasheet.py       Datasheet tables and transient figure data
 # ============================================================================
 
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from hazel import datasheet
+from hazel import datasheet, plots
 from hazel.datasheet import DatasheetError
+from hazel.measure import MeasureError
 
 CASE = Path(__file__).resolve().parent / "cases" / "datasheet"
 SOURCE = datasheet.TRANSISTORS
@@ -145,3 +147,54 @@ def test_unknown_where_fails():
         datasheet.parse_where("ff_hot xin=0.25", ["tt", "ss_cold"])
     with pytest.raises(DatasheetError, match="NAME=VALUE"):
         datasheet.parse_where("tt xin 0.25", ["tt", "ss_cold"])
+
+
+# ----------------------------------------------------------------------------
+# Transient figure data
+# ----------------------------------------------------------------------------
+
+PERIOD = 1.953125e-6
+FIRST_EDGE = 2e-6
+POINTS_PER_CYCLE = 256
+COLUMNS = ("time", "clk", "yp", "yn", "wp", "wn", "op", "on", "inp", "inn", "xtag")
+
+
+def modulator_data(path, pattern, columns=COLUMNS):
+    # Decisions change as phase 2 starts, v/2 is 0.3 V times the decision in phase 1, w steps by
+    # 0.1 V a cycle from cycle 0.
+    t = np.arange(int((FIRST_EDGE / PERIOD + len(pattern)) * POINTS_PER_CYCLE)) * PERIOD / POINTS_PER_CYCLE
+    position = (t - FIRST_EDGE) / PERIOD
+    cycle = np.clip(np.floor(position), 0, len(pattern) - 1).astype(int)
+    decided = np.clip(np.floor(position - 0.5), 0, len(pattern) - 1).astype(int)
+    phase1 = (position >= 0) & (position % 1 < 0.5)
+    y = np.where(position >= 0.5, np.asarray(pattern)[decided], 0)
+    v_half = np.where(phase1, 0.3 * np.asarray(pattern)[cycle], 0.0)
+    w = 0.1 * np.maximum(cycle, 0)
+    table = {"time": t, "clk": 1.8 * phase1, "yp": 1.8 * (y > 0), "yn": 1.8 * (y < 0),
+             "wp": 0.8 + w / 2, "wn": 0.8 - w / 2, "op": 0.8 + v_half / 2, "on": 0.8 - v_half / 2,
+             "inp": np.full(t.size, 0.9), "inn": np.full(t.size, 0.7), "xtag": np.full(t.size, 0.25)}
+    lines = [" ".join(columns)] + [" ".join(f"{table[name][i]:.9e}" for name in columns) for i in range(t.size)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_transient_decisions(tmp_path):
+    pattern = [(7 * n) % 3 - 1 for n in range(70)]
+    modulator_data(tmp_path / "modulator.dat", pattern)
+    trace = plots.transient(str(tmp_path), first=20, count=40)
+    assert trace["y"].tolist() == pattern[20:60]
+    assert trace["v_half_strobe"] == pytest.approx(0.3 * np.array(pattern[20:60]), abs=1e-9)
+    assert trace["edges"][0] == pytest.approx(20, abs=1e-3)
+    assert (trace["w"][0], trace["w"][-1]) == pytest.approx((2.0, 5.9), abs=1e-9)
+    assert trace["xin"] == 0.25
+
+
+def test_transient_missing_column_fails(tmp_path):
+    modulator_data(tmp_path / "modulator.dat", [1, 0, -1] * 20, columns=COLUMNS[:-1])
+    with pytest.raises(MeasureError, match="missing columns xtag"):
+        plots.transient(str(tmp_path), first=20, count=30)
+
+
+def test_transient_short_record_fails(tmp_path):
+    modulator_data(tmp_path / "modulator.dat", [1, 0, -1] * 10)
+    with pytest.raises(MeasureError, match="complete cycles"):
+        plots.transient(str(tmp_path), first=20, count=40)

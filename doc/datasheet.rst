@@ -212,9 +212,9 @@ revision 4f7ba34), the search ends at codes 34 and 82 with -0.075 mV and -0.275 
 
    Trim code in each step and the offset left at that code, model at ideal parameters.
 
-short disconnects inp and inn from both input branches. With short asserted and the pins at +0.5 FS the sinc2 mean was 0.0000 FS, as at
-xin = 0 without short (``make short-check``, typical corner, design review, section 3). A pin
-level of -0.9 FS during the search has not been run.
+The short input disconnects inp and inn from both input branches. With short asserted and the pins
+at +0.5 FS the sinc2 mean was 0.0000 FS, as at xin = 0 without short (``make short-check``, typical
+corner, design review, section 3). A pin level of -0.9 FS during the search has not been run.
 
 3.3 Overload and maximum stable amplitude
 -----------------------------------------

@@ -290,10 +290,10 @@ def stretch_status(notes, row):
 # Cells
 # ----------------------------------------------------------------------------
 
-def format_number(value, signed):
+def format_number(value, sign):
     if value == 0:
         return "0"
-    text = f"{value:+.{DIGITS}g}" if signed else f"{value:.{DIGITS}g}"
+    text = f"{value:+.{DIGITS}g}" if sign else f"{value:.{DIGITS}g}"
     return text.replace("e-0", "e-").replace("e+0", "e")
 
 
@@ -371,6 +371,8 @@ def row_lines(row, values, config, status):
             cells.append(corner_cell(row, found) if corner in ran and values else "")
         words = ", ".join(token.replace("=", " = ") for token in condition.split())
         name = f"{row.name} ({words})" if condition else row.name
+        if row.about and not lines:
+            name = [name, row.about]
         lines.append([name, limit_text(row), *cells, row.source, status])
     return lines
 
@@ -380,10 +382,14 @@ def row_lines(row, values, config, status):
 # ----------------------------------------------------------------------------
 
 def list_table(header, lines):
+    # A cell given as a list holds one paragraph an entry.
     text = [".. list-table::", "   :header-rows: 1", ""]
     for line in [header, *lines]:
         for index, cell in enumerate(line):
-            text.append((("   * - " if index == 0 else "     - ") + (cell or "")).rstrip())
+            paragraphs = cell if isinstance(cell, list) else [cell or ""]
+            text.append((("   * - " if index == 0 else "     - ") + paragraphs[0]).rstrip())
+            for paragraph in paragraphs[1:]:
+                text += ["", "       " + paragraph]
     return text + [""]
 
 

@@ -42,20 +42,20 @@ def table_lines(root):
 def test_two_corner_row(tmp_path):
     verdict, lines = table_lines(run_tree(tmp_path))
     assert verdict == "FAIL"
-    assert lines["gain"] == [["gain", "at least 60 dB", "72.5", "64.25", SOURCE, "met"]]
+    assert lines["gain"] == [[["gain", "Lowest gain"], "at least 60 dB", "72.5", "64.25", SOURCE, "met"]]
 
 
 def test_conditions_get_a_line_each(tmp_path):
     _, lines = table_lines(run_tree(tmp_path))
     assert lines["conversion"] == [
-        ["conversion (xin = 0.25)", "within +-0.02 FS", "+0.001", "0", SOURCE, "met"],
+        [["conversion (xin = 0.25)", "Sinc2 mean minus the ideal value"], "within +-0.02 FS", "+0.001", "0", SOURCE, "met"],
         ["conversion (xin = -0.5)", "within +-0.02 FS", "-0.0125", "-0.003", SOURCE, "met"],
     ]
 
 
 def test_missed_row(tmp_path):
     _, lines = table_lines(run_tree(tmp_path))
-    assert lines["settling"] == [["settling", "at most 0.1 %", "0.05", "0.25", SOURCE, "missed"]]
+    assert lines["settling"] == [[["settling", "Settling error"], "at most 0.1 %", "0.05", "0.25", SOURCE, "missed"]]
 
 
 def test_sources(tmp_path):
@@ -66,8 +66,8 @@ def test_sources(tmp_path):
 
 def test_stretch_row(tmp_path):
     _, lines = table_lines(run_tree(tmp_path))
-    assert lines["power_stretch"] == [["power_stretch (xin = 0.25)", "at most 150 uW", "101.5", "", SOURCE,
-                                       "met, stretch"]]
+    assert lines["power_stretch"] == [[["power_stretch (xin = 0.25)", "Power, stretch goal"], "at most 150 uW",
+                                       "101.5", "", SOURCE, "met, stretch"]]
 
 
 # ----------------------------------------------------------------------------
@@ -97,7 +97,7 @@ def test_worst_against_each_bound():
 
 def test_pending_row(tmp_path):
     _, lines = table_lines(run_tree(tmp_path))
-    assert lines["sndr"] == [["sndr", "at least 74 dB", "", "", "model",
+    assert lines["sndr"] == [[["sndr", "SNDR at -6 dBFS, model"], "at least 74 dB", "", "", "model",
                               "pending: the model bench is not built yet"]]
 
 

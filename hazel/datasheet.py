@@ -382,6 +382,10 @@ def row_lines(row, values, config, status):
 # ----------------------------------------------------------------------------
 
 def list_table(header, lines):
+    # docutils refuses a list-table with a header and no body
+    if not lines:
+        return ["There are none.", ""]
+
     # A cell given as a list holds one paragraph an entry.
     text = [".. list-table::", "   :header-rows: 1", ""]
     for line in [header, *lines]:

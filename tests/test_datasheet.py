@@ -198,3 +198,7 @@ def test_transient_short_record_fails(tmp_path):
     modulator_data(tmp_path / "modulator.dat", [1, 0, -1] * 10)
     with pytest.raises(MeasureError, match="complete cycles"):
         plots.transient(str(tmp_path), first=20, count=40)
+
+
+def test_empty_table():
+    assert datasheet.list_table(["Key", "Reason"], []) == ["There are none.", ""]

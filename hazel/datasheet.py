@@ -275,10 +275,10 @@ def read_report(path):
 
 def stretch_status(notes, row):
     # signoff writes each stretch row as a note: "stretch row NAME, STATUS: TEXT"
-    lead = f"stretch row {row}, "
+    prefix = f"stretch row {row}, "
     for note in notes:
-        if note.startswith(lead):
-            status, colon, text = note[len(lead):].partition(": ")
+        if note.startswith(prefix):
+            status, colon, text = note[len(prefix):].partition(": ")
             status = status.removesuffix(SCHEMATIC)
             if not colon or status not in STATUSES:
                 raise DatasheetError(f"unreadable note for stretch row {row}: {note!r}")

@@ -139,15 +139,15 @@ def trim_step(bench):
     return figures
 
 
-def offset(bench):
-    data = bench.read("offset.dat", ["clk", "wp", "wn"])
+def offset(bench, name="offset.dat"):
+    data = bench.read(name, ["clk", "wp", "wn"])
     t = data["time"]
     rises, period = bench.cycles(data)
     settle = measure.end_of_phase1(rises, period)
     w = measure.sample(t, data["wp"], settle) - measure.sample(t, data["wn"], settle)
     steps = measure.second_difference(w[TRIM_SKIP_FIRST:-1])
     if steps.size < 2:
-        raise MeasureError(f"offset.dat: {rises.size} complete cycles, too few")
+        raise MeasureError(f"{name}: {rises.size} complete cycles, too few")
 
     d2w = float(np.mean(steps))
     return {"d2w_mv": d2w * 1e3, "offset_mv": d2w / G * 1e3}

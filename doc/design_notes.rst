@@ -417,6 +417,61 @@ loading the devices (498 s of 741 s, 482,124 Newton iterations over 82,622 time 
 22,734 were rejected), so a shorter run needs fewer devices or fewer iterations, not a faster
 solver. The run-time fix stays open in the pending list.
 
+The iteration counts of that run showed where the time went. Raising ngspice's Newton limit
+(itl4 = 20) changed nothing, so every rejected point was rejected by the truncation-error
+control and none by a failed Newton solution. The modulator bench now sets trtol = 14, twice its
+default, so the step grows faster between clock edges, while the period/32 step limit still
+holds the edges themselves. Five copies of the ss_cold, xin = +0.25 deck at revision 4f7ba34 ran
+side by side with `signoff sim` (one thread each, other runs on the machine), with the figures
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Points per cycle
+     - Newton iterations
+     - Rejected points
+     - Analysis time (s)
+     - loop_w residual (FS)
+   * - default (twice)
+     - 215.4
+     - 469,248
+     - 22,282
+     - 566, 598
+     - 6.3e-4
+   * - itl4 = 20
+     - 215.4
+     - 469,248
+     - 22,282
+     - 576
+     - 6.3e-4
+   * - trtol = 10
+     - 174.9
+     - 385,075
+     - 17,718
+     - 488
+     - 5.9e-4
+   * - trtol = 14
+     - 146.6
+     - 331,520
+     - 14,231
+     - 410
+     - 5.3e-4
+   * - trtol = 20
+     - 124.9
+     - 308,414
+     - 11,610
+     - 369
+     - 5.6e-4
+
+The sinc2 mean moved by at most one step of the sinc2 (6.1e-5 FS), the power by 0.05 % and the
+trim polarity mean by at most 1.2e-4 FS, so the step control costs no accuracy that a row can see. At
+ff_hot, trtol = 10 took 404 s with a loop_w residual of 7.9e-4 FS. At tt, revision ffe57e4 with
+trtol = 14 took 447 s and 472 s for xin = +0.95 and the trim polarity case, on a busy machine
+(``make overload-check``). The eight-worker figures of the final clean-clone run are in
+section 4.
+
 4. Sign-off wall time
 =====================
 

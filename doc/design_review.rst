@@ -170,6 +170,12 @@ at xin = 0 also gave 0.0000 FS, so the difference is within the 0.001 FS that th
 for. Both runs use the same deck as the modulator bench. The finding's calibration part (pins at
 +0.5 FS and -0.9 FS during the search) waits for the calibration bench.
 
+The whole modulator was run once past its maximum stable amplitude with ``make overload-check``
+(modulator bench at xin = +0.95, typical corner, revision ffe57e4). Over the 256-cycle record the
+sinc2 mean was 0.9636 FS, 0.0136 FS above the input, and the loop residuals rose to 0.117 FS for
+w and 0.044 FS for v, against 0.02, because OTA1 clipped. The transistor loop stayed bounded
+over the 277 cycles of the run, so the run shows a clipped, not a diverged, loop.
+
 The cases S1 and S2 came from the second reading of the plan. The plan's timing table gave the
 d pair as -d w[n-1]; the summer crosses the pair, so it gives d w[n-1] with d = -0.3, and the
 summer_impulse bench would show the opposite sign as h2 = 1.1 in place of 0.5.

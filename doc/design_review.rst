@@ -48,14 +48,20 @@ The table below lists every finding with its failing case, severity, fix and cov
      - short gates both the bootstrapped Cs switches and the feed-forward switches off and ties
        both branches to vcm.
      - Row trim_polarity (short asserted, xin = -0.5). Recorded run ``make short-check``
-       (section 3). Calibration bench not built yet.
-     - circuit part met, calibration part pending
+       (section 3). Bench calibration: each mismatch sample's offset is simulated with the pins
+       at +0.5 FS and at -0.9 FS, and the worse residual of the two searches is the figure of
+       row offset_calibrated.
+     - met (pins move the sampled offset by at most 3 uV; calibrated residual -0.26 mV at worst
+       over 8 samples at tt, signoff sim of the calibration bench at revision 387b42d)
    * - R4
      - OTA1 offset and 1/f noise reach the input 4.2 times larger than at OTA1.
      - serious
      - Large OTA1 input pair, model and calibration to take the capacitor factor.
-     - Calibration bench (not built yet).
-     - pending
+     - Bench calibration at 8 samples and three corners, rows offset_calibrated and
+       offset_uncalibrated, goals that the final code stays in 4 to 123; model tests of the
+       capacitor factor (tests/test_model.py).
+     - met at tt (codes 33 to 83, signoff sim at revision 387b42d); the other corners in the
+       sign-off run
    * - R5
      - OTA1 noise could not meet 25 % of kT/C with the planned load.
      - serious
@@ -72,14 +78,17 @@ The table below lists every finding with its failing case, severity, fix and cov
      - The loop is unstable above about 0.86 FS.
      - serious
      - MSA stated in the datasheet, clear after a run of full-scale codes.
-     - Model sweep and logic bench (not built yet).
-     - pending
+     - ``make model-sweep`` (DC from -1.0 to +1.0 FS in 0.02 FS steps and sines to 0 dBFS); the
+       logic bench steps the input from 1.0 FS back to 0.5 FS; ``make overload-check`` (section 3).
+     - met (model MSA 0.82 FS DC and -1.4 dBFS sine at nominal parameters; the logic recovers;
+       the transistor loop clips and stays bounded at 0.95 FS)
    * - R8
      - The calibration sinc2 saw the previous trim code.
      - serious
      - Two 1024-cycle stages cleared at every step.
-     - Logic bench (not built yet).
-     - pending
+     - Logic bench (cocotb around the model): offsets of +-19.5 mV, +-0.16 mV, half-step points
+       and exact ties, each residual within +-0.5 mV; row logic_bench.
+     - met (residuals -0.20 mV to 0.00 mV, logic bench at revision 45ce220)
    * - R9
      - Nine whole-modulator transients pushed CI past 30 minutes.
      - serious

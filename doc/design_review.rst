@@ -51,7 +51,7 @@ The table below lists every finding with its failing case, severity, fix and cov
        (section 3). Bench calibration: each mismatch sample's offset is simulated with the pins
        at +0.5 FS and at -0.9 FS, and the worse residual of the two searches is the figure of
        row offset_calibrated.
-     - met (pins move the sampled offset by at most 3 uV; calibrated residual -0.26 mV at worst
+     - met (pins move the sampled offset by at most 3.4 uV; calibrated residual -0.26 mV at worst
        over 8 samples at tt, signoff sim of the calibration bench at revision 387b42d)
    * - R4
      - OTA1 offset and 1/f noise reach the input 4.2 times larger than at OTA1.

@@ -1,0 +1,219 @@
+# ============================================================================
+# bench_model.py          Model bench, block simulations then SNDR and DR
+# ============================================================================
+
+import json
+import math
+import os
+import sys
+import time
+
+import numpy as np
+
+import model.figures
+from hazel import blocks, post
+from hazel.blocks import BlockError
+from hazel.measure import MeasureError
+from model.figures import FigureError
+from model.parameters import Parameters, ParameterError
+
+# Named mismatch seed of the comparator run. The header leaves the kit's mismatch off, and a
+# later MC_MM_SWITCH turns it on with the seed given ahead of the header.
+SEED_COMPARATOR = 1
+
+# The kit's MIM mismatch coefficient, relative sigma times the square root of the area in
+# um2, as a sign-off mismatch sample applies it (the project's design notes, section 6)
+MIM_MISMATCH = 4.7e-3
+
+GAIN_READ_FROM = 380e-6   # the gain deck's ramp starts here
+OTA2_SPAN_V    = 0.4      # OTA2 output swing that its gain is read over, differential
+UNIT_INSTANCE  = "XU11"   # one caps_int1 unit
+
+
+class Corner:
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.name = environ["SIGNOFF_CORNER"]
+            self.directory = environ["SIGNOFF_DIR"]
+            self.header = environ["SIGNOFF_HEADER"]
+            self.netlist = environ["SIGNOFF_NETLIST"]
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp_c = float(environ["SIGNOFF_TEMP"])
+        except KeyError as error:
+            raise BlockError(f"{error.args[0]} is not set") from None
+        except ValueError:
+            raise BlockError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
+        self.times = {}
+
+    def run(self, template, name, overrides=None, mismatch_seed=None):
+        start = time.monotonic()
+        deck = blocks.build_deck(template, self.header, self.netlist, overrides, mismatch_seed)
+        text = blocks.run_ngspice(deck, self.directory, name)
+        self.times[name] = time.monotonic() - start
+        return text
+
+    def data(self, name, columns):
+        return blocks.read_data(self.directory, name, columns)
+
+
+# ----------------------------------------------------------------------------
+# Block simulations
+# ----------------------------------------------------------------------------
+
+def amplifiers(corner):
+    corner.run(os.path.join(blocks.BENCHES, "ota_gain.sp"), "ota_gain")
+    data = corner.data("ota_gain.dat", ["time", "vod1", "vid1", "vod2", "vid2"])
+    ramp = data["time"] >= GAIN_READ_FROM
+    curve, clip = blocks.gain_curve(data["vod1"][ramp], data["vid1"][ramp])
+    curve2, _ = blocks.gain_curve(data["vod2"][ramp], data["vid2"][ramp], span=OTA2_SPAN_V)
+
+    # The gain deck's feedback goes to OTA1's inn as CI goes to s1p, so the summing-node
+    # difference s1p - s1n at zero output is minus the gate difference there. It carries
+    # the ramp's own input of some tens of microvolts.
+    offset = -blocks.offset_at_zero(data["vod1"][ramp], data["vid1"][ramp])
+    return {
+        "ota1_gain_curve": [list(point) for point in curve],
+        "ota1_clip_v":     clip,
+        "ota2_gain":       blocks.lowest_gain(curve2, OTA2_SPAN_V),
+        "ota1_offset_v":   offset,
+    }, {
+        "ota1_gain_min_db":  20 * math.log10(blocks.lowest_gain(curve, blocks.CURVE_SPAN_V)),
+        "ota1_gain_mid_db":  20 * math.log10(blocks.gain_at(curve, 0.0)),
+        "ota2_gain_min_db":  20 * math.log10(blocks.lowest_gain(curve2, OTA2_SPAN_V)),
+    }
+
+
+def noise(corner):
+    text = corner.run(os.path.join(blocks.BENCHES, "ota_noise.sp"), "ota_noise")
+    gate = blocks.parse_figures(text, ["ota1_input_cap_p", "ota1_input_cap_n"])
+
+    check = corner.data("resistor_noise.dat", ["frequency", "onoise_spectrum"])
+    error = blocks.resistor_error(corner.temp_c, check["onoise_spectrum"])
+    if error > blocks.RESISTOR_TOLERANCE:
+        raise BlockError(f"two 10 kohm resistors read {100 * error:.2f} % off 4kT x 5 kohm")
+
+    figures = {"noise_check_error": error}
+    for amplifier in ("ota1", "ota2"):
+        data = corner.data(f"{amplifier}_noise.dat", ["frequency", "onoise_spectrum", "inoise_spectrum"])
+        result = blocks.noise_figures(data["frequency"], data["onoise_spectrum"], data["inoise_spectrum"])
+        for name, value in result.items():
+            figures[f"{amplifier}_{name}"] = value
+
+    # csum holds the input devices and the integrator's wire estimate
+    wire = blocks.wire_load(os.path.join(blocks.CIRCUITS, "integrator1.spice"), ["Cws1p", "Cws1n"])
+    parameters = {
+        "ota1_white_v2":  figures["ota1_white_v2"],
+        "ota2_white_v2":  figures["ota2_white_v2"],
+        "ota1_flicker_k": figures["ota1_flicker_k_v2"],
+        "ota2_flicker_k": figures["ota2_flicker_k_v2"],
+        "csum_p":         gate["ota1_input_cap_p"] + wire["Cws1p"],
+        "csum_n":         gate["ota1_input_cap_n"] + wire["Cws1n"],
+    }
+    return parameters, figures
+
+
+def capacitors(corner):
+    text = corner.run(os.path.join(blocks.BENCHES, "caps.sp"), "caps")
+    names = {"cs": "cs", "ci": "ci", "ch1": "ch1", "ch2a": "ch2a", "ch2b": "ch2b"}
+    wanted = [f"c_{short}{side}_ff" for short in names for side in "pn"]
+    values = blocks.parse_figures(text, wanted)
+    parameters = {f"{name}_{side}": values[f"c_{name}{side}_ff"] * 1e-15 for name in names for side in "pn"}
+
+    # trim units and the summer from their schematics, at the corner's MIM model
+    sizes = blocks.pick_mims(os.path.join(blocks.CIRCUITS, "trim_dac.spice"), blocks.TRIM_MIMS)
+    sizes.update(blocks.pick_mims(os.path.join(blocks.CIRCUITS, "summer.spice"), blocks.SUMMER_MIMS))
+    start = time.monotonic()
+    deck = blocks.mim_deck("Hazel-Sigma trim and summer capacitors", corner.header, sizes)
+    text = blocks.run_ngspice(deck, corner.directory, "schematic_caps")
+    corner.times["schematic_caps"] = time.monotonic() - start
+    values = blocks.parse_figures(text, sorted(sizes))
+    parameters["ctrim_p"] = values["ctrim_p"]
+    parameters["ctrim_n"] = values["ctrim_n"]
+    for name in ("cf", "cff", "cc", "cd", "ce", "cy"):
+        parameters[name] = 0.5 * (values[f"{name}_p"] + values[f"{name}_n"])
+    return parameters
+
+
+def trim(corner):
+    corner.run(os.path.join(blocks.ROOT, "benches", "trim_step.sp"), "trim_step")
+    figures = post.trim_step(post.Bench(corner.directory, corner.vdd))
+    return {"trim_lsb_v": figures["trim_lsb_uv"] * 1e-6}, figures
+
+
+def comparators(corner, mismatch_seed):
+    text = corner.run(os.path.join(blocks.ROOT, "benches", "comparator.sp"), "comparator",
+                      mismatch_seed=mismatch_seed)
+    values = blocks.parse_figures(text, ["threshold_high_mv", "threshold_low_mv"])
+    return {"comparator_offset_v": [values["threshold_high_mv"] * 1e-3, values["threshold_low_mv"] * 1e-3]}
+
+
+def cap_sigma():
+    sizes = blocks.schematic_mims(os.path.join(blocks.CIRCUITS, "caps_int1.spice"))
+    if UNIT_INSTANCE.lower() not in sizes:
+        raise BlockError(f"caps_int1 has no unit {UNIT_INSTANCE}")
+    w, l = sizes[UNIT_INSTANCE.lower()]
+    return MIM_MISMATCH / math.sqrt(w * l)
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def summary(parameters):
+    # every scalar parameter as a figure, the curve and the comparator pair by their parts
+    figures = {name: value for name, value in parameters.items() if isinstance(value, float)}
+    figures["ota1_gain_curve_points"] = float(len(parameters["ota1_gain_curve"]))
+    figures["comparator_offset_upper_v"] = parameters["comparator_offset_v"][0]
+    figures["comparator_offset_lower_v"] = parameters["comparator_offset_v"][1]
+    return figures
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6e}")
+
+
+def main():
+    start = time.monotonic()
+    try:
+        corner = Corner()
+        parameters = {"temp_c": corner.temp_c, "cap_sigma": cap_sigma()}
+        figures = {}
+
+        values, extra = amplifiers(corner)
+        parameters.update(values)
+        figures.update(extra)
+        values, extra = noise(corner)
+        parameters.update(values)
+        figures.update(extra)
+        parameters.update(capacitors(corner))
+        values, extra = trim(corner)
+        parameters.update(values)
+        parameters.update(comparators(corner, SEED_COMPARATOR))
+        figures.update(blocks.inband_noise(parameters, parameters["ota1_white_v2"],
+                                           parameters["ota1_flicker_k"]))
+
+        path = os.path.join(corner.directory, "parameters.json")
+        with open(path, "w") as handle:
+            json.dump(parameters, handle, indent=1)
+        params = Parameters.from_json(path)
+
+        figures["sndr_db"] = model.figures.sndr_db(params)
+        figures["dr_db"] = model.figures.dr_db(params)
+    except (BlockError, MeasureError, ParameterError, FigureError) as error:
+        print(f"hazel.bench_model: {error}", file=sys.stderr)
+        return 1
+
+    print("note: OTA noise is an estimate from .noise, because ngspice has no periodic noise analysis")
+    print(f"note: comparator thresholds with the kit's mismatch on, seed {SEED_COMPARATOR}")
+    print(f"note: parameters in {path}")
+    print_figures(summary(parameters))
+    print_figures({f"seconds_{name}": seconds for name, seconds in corner.times.items()})
+    print_figures(figures)
+    print(f"seconds_bench = {time.monotonic() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

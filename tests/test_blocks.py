@@ -1,0 +1,307 @@
+# ============================================================================
+# test_blocks.py          Known-answer tests of the block-simulation helpers
+# ============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hazel import blocks
+from hazel.blocks import BlockError
+
+CASES = Path(__file__).parent / "cases"
+KT27  = blocks.BOLTZMANN * 300.15
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+@pytest.fixture
+def deck_tree(tmp_path):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "benches").mkdir()
+    write(tmp_path / "circuits" / "leaf.spice", ".subckt leaf a b\nR1 a b 1k\n.ends leaf\n")
+    write(tmp_path / "circuits" / "upper.spice",
+          ".include leaf.spice\n.subckt upper a b\nX1 a b leaf\n.ends upper\n")
+    netlist = write(tmp_path / "cells.spice", ".subckt leaf a b\nR1 a b 2k\n.ends leaf\n")
+    template = write(tmp_path / "benches" / "top.sp",
+                     "Title of the deck\n.lib /kit/models.lib tt\n.param vdd=1.8\n"
+                     ".include ../circuits/upper.spice\n.include ../circuits/leaf.spice\n"
+                     ".param xin=0.25 short=0\nX1 a 0 upper\n.end\n")
+    return tmp_path, template, netlist
+
+
+def test_deck_inlines_levels_and_drops_leaves(deck_tree):
+    root, template, netlist = deck_tree
+    deck = blocks.build_deck(template, "/run/header.spice", netlist, {"xin": -0.5})
+    lines = deck.splitlines()
+    assert lines[0] == "Title of the deck"
+    assert lines[1] == ".include /run/header.spice"
+    assert lines[2] == f".include {netlist}"
+    assert ".subckt upper a b" in lines
+    assert "R1 a b 1k" not in lines
+    assert not any(line.startswith((".lib", ".param vdd")) for line in lines)
+    assert ".param xin=-0.5 short=0" in lines
+
+
+def test_deck_mismatch_seed_ahead_of_header(deck_tree):
+    _, template, netlist = deck_tree
+    lines = blocks.build_deck(template, "/run/header.spice", netlist, mismatch_seed=5).splitlines()
+    assert lines[1:5] == [".option seed=5", ".include /run/header.spice", ".param MC_MM_SWITCH=1",
+                          f".include {netlist}"]
+
+
+def test_deck_unknown_parameter_fails(deck_tree):
+    _, template, netlist = deck_tree
+    with pytest.raises(BlockError, match="trim"):
+        blocks.build_deck(template, "/run/header.spice", netlist, {"trim": 127})
+
+
+def test_deck_missing_include_fails(deck_tree):
+    root, template, netlist = deck_tree
+    (root / "circuits" / "leaf.spice").unlink()
+    with pytest.raises(BlockError):
+        blocks.build_deck(template, "/run/header.spice", netlist)
+
+
+def test_deck_partly_extracted_file_fails(deck_tree):
+    root, template, netlist = deck_tree
+    write(root / "circuits" / "leaf.spice",
+          ".subckt leaf a b\nR1 a b 1k\n.ends leaf\n.subckt other a b\nR1 a b 1k\n.ends other\n")
+    with pytest.raises(BlockError, match="only some"):
+        blocks.build_deck(template, "/run/header.spice", netlist)
+
+
+# ----------------------------------------------------------------------------
+# Printed figures
+# ----------------------------------------------------------------------------
+
+def test_figures_read_once_each():
+    text = "noise\nalpha = 1.5e-3\n beta = -2\nalpha_db = 7\n"
+    assert blocks.parse_figures(text, ["alpha", "beta"]) == {"alpha": 1.5e-3, "beta": -2.0}
+
+
+@pytest.mark.parametrize("text", ["alpha = 1\nalpha = 2\n", "beta = 1\n", "alpha = nan\n",
+                                  "alpha = 1.0.2\n", "alpha = 3 volts\n"])
+def test_figures_missing_repeated_or_garbled_fail(text):
+    with pytest.raises(BlockError):
+        blocks.parse_figures(text, ["alpha"])
+
+
+def test_ngspice_log_error_fails(tmp_path, monkeypatch):
+    # A stand-in for ngspice that exits 0 but prints an error line
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'Error: no such vector vod'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    with pytest.raises(BlockError, match="no such vector"):
+        blocks.run_ngspice("title\n.end\n", str(tmp_path), "deck")
+
+
+# ----------------------------------------------------------------------------
+# Gain curve and offset
+# ----------------------------------------------------------------------------
+
+def ramp(gain0=5000.0, limit=1.3, offset=2e-4, points=600):
+    # An output ramp through tanh-shaped saturation, vid from the inverse
+    vod = np.linspace(-0.999 * limit, 0.999 * limit, points)
+    vid = offset + limit / gain0 * np.arctanh(vod / limit)
+    return vod, vid
+
+
+def test_gain_curve_known_answer():
+    vod, vid = ramp()
+    curve, clip = blocks.gain_curve(vod, vid)
+    w = np.array([point[0] for point in curve])
+    gain = np.array([point[1] for point in curve])
+    assert np.all(np.diff(w) > 0)
+    expected = 5000.0 * (1 - (w / 1.3) ** 2)
+    error = np.abs(gain / expected - 1)
+    assert np.max(error[np.abs(w) < 1.2]) < 0.005
+    assert np.max(error) < 0.05
+    assert w[0] < -0.9 and w[-1] > 0.9
+    assert 1.2 < clip < 1.3
+
+
+def test_gain_curve_catches_factor_of_two():
+    vod, vid = ramp()
+    curve, _ = blocks.gain_curve(vod, vid / 2)
+    assert blocks.gain_at(curve, 0.0) == pytest.approx(10000.0, rel=0.01)
+
+
+def test_gain_curve_falling_ramp_fails():
+    vod, vid = ramp()
+    with pytest.raises(BlockError, match="ramp up"):
+        blocks.gain_curve(vod[::-1], vid[::-1])
+
+
+def test_gain_curve_short_swing_fails():
+    vod, vid = ramp(limit=0.8)
+    with pytest.raises(BlockError, match="not \\+-0.9"):
+        blocks.gain_curve(vod, vid)
+
+
+def test_clip_takes_the_nearer_side():
+    vod, vid = ramp(limit=1.3)
+    # gain collapses past +1.0 V on the positive side only
+    cut = vod > 1.0
+    vid = vid.copy()
+    vid[cut] = vid[cut][0] + np.cumsum(np.full(np.count_nonzero(cut), 1e-3))
+    _, clip = blocks.gain_curve(vod, vid)
+    assert 1.0 <= clip < 1.06
+    _, clip = blocks.gain_curve(-vod[::-1], -vid[::-1])
+    assert 1.0 <= clip < 1.06
+
+
+def test_lowest_gain_in_both_orders():
+    assert blocks.lowest_gain([(-0.5, 10.0), (0.0, 30.0), (0.5, 20.0)], 0.6) == 10.0
+    assert blocks.lowest_gain([(-0.5, 20.0), (0.0, 30.0), (0.5, 10.0)], 0.6) == 10.0
+    assert blocks.lowest_gain([(-0.5, 20.0), (0.0, 30.0), (0.7, 10.0)], 0.6) == 20.0
+
+
+def test_offset_known_answer_and_sign():
+    vod, vid = ramp(offset=3e-4)
+    assert blocks.offset_at_zero(vod, vid) == pytest.approx(3e-4, abs=1e-7)
+    vod, vid = ramp(offset=-3e-4)
+    assert blocks.offset_at_zero(vod, vid) == pytest.approx(-3e-4, abs=1e-7)
+
+
+def test_offset_without_single_crossing_fails():
+    with pytest.raises(BlockError):
+        blocks.offset_at_zero([0.1, 0.2, 0.3], [0, 1, 2])
+
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+
+def noise_record(white=1.5e-15, flicker=1.3e-11, gain0=4.0, pole=1e6):
+    freq = np.logspace(0, 9, 181)
+    density = white + flicker / freq
+    gain2 = gain0**2 / (1 + (freq / pole) ** 2)
+    return freq, np.sqrt(density * gain2), np.sqrt(density)
+
+
+def test_noise_known_answer():
+    figures = blocks.noise_figures(*noise_record())
+    assert figures["white_density_v2hz"] == pytest.approx(1.5e-15, rel=1e-3)
+    assert figures["flicker_k_v2"] == pytest.approx(1.3e-11, rel=1e-3)
+    # a single pole's noise bandwidth is pi/2 times the pole
+    assert figures["white_v2"] == pytest.approx(1.5e-15 * math.pi / 2 * 1e6, rel=0.01)
+    assert figures["noise_gain"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_noise_catches_factor_of_two():
+    freq, onoise, inoise = noise_record(white=3e-15)
+    figures = blocks.noise_figures(freq, onoise, inoise)
+    assert figures["white_v2"] == pytest.approx(3e-15 * math.pi / 2 * 1e6, rel=0.01)
+    freq, onoise, inoise = noise_record(pole=2e6)
+    assert blocks.noise_figures(freq, onoise, inoise)["white_v2"] == pytest.approx(
+        1.5e-15 * math.pi * 1e6, rel=0.01)
+
+
+def test_noise_poor_fit_fails():
+    freq, onoise, inoise = noise_record()
+    inoise = inoise * (1 + 0.8 * (freq > 1e3) * (freq < 3e3))
+    with pytest.raises(BlockError, match="fit"):
+        blocks.noise_figures(freq, onoise, inoise)
+
+
+def test_noise_short_or_garbled_record_fails():
+    freq, onoise, inoise = noise_record()
+    with pytest.raises(BlockError):
+        blocks.noise_figures(freq[:100], onoise[:100], inoise[:100])
+    with pytest.raises(BlockError):
+        blocks.noise_figures(freq[::-1], onoise[::-1], inoise[::-1])
+    bad = inoise.copy()
+    bad[50] = 0
+    with pytest.raises(BlockError):
+        blocks.noise_figures(freq, onoise, bad)
+
+
+def test_resistor_check():
+    good = math.sqrt(4 * KT27 * 5e3)
+    assert blocks.resistor_error(27, [good, good]) < 1e-9
+    assert blocks.resistor_error(27, [good * math.sqrt(2)]) == pytest.approx(1.0)
+    assert blocks.resistor_error(-40, [good]) == pytest.approx(300.15 / 233.15 - 1)
+    with pytest.raises(BlockError):
+        blocks.resistor_error(27, [])
+
+
+def nominal_caps(cs=1e-12):
+    params = {"temp_c": 27.0}
+    for name, value in (("cs", cs), ("ci", 1.5e-12), ("ch1", 1.5e-12), ("ch2a", 1.5e-12),
+                        ("ch2b", 1.5e-12), ("ctrim", 0.21875e-12), ("csum", 0.7e-12)):
+        params[f"{name}_p"] = params[f"{name}_n"] = value
+    return params
+
+
+def test_inband_noise_known_answer():
+    figures = blocks.inband_noise(nominal_caps(), 4e-9, 1e-11)
+    factor = (1 + 1.5 + 1.5 + 0.21875) / 1
+    assert figures["capacitor_factor"] == pytest.approx(factor)
+    assert figures["ota1_thermal_inband_v2"] == pytest.approx(4e-9 * factor**2 / 64)
+    assert figures["ota1_flicker_inband_v2"] == pytest.approx(1e-11 * factor**2 * math.log(4e3 / 125))
+    # the plan's kT/C formula, 2 sides x 2kT/Cs x (1 + 2/g) at g = 2/3, plus the trim
+    assert figures["ktc_inband_v2"] == pytest.approx(4 * KT27 / 1e-12 * (4 + 0.21875) / 64)
+
+
+def test_inband_ktc_halves_with_double_cs():
+    single = blocks.inband_noise(nominal_caps(1e-12), 0, 0)["ktc_inband_v2"]
+    params = nominal_caps(2e-12)
+    for name in ("ci", "ch1", "ch2a", "ch2b", "ctrim"):
+        for side in "pn":
+            params[f"{name}_{side}"] *= 2
+    assert blocks.inband_noise(params, 0, 0)["ktc_inband_v2"] == pytest.approx(single / 2)
+
+
+# ----------------------------------------------------------------------------
+# Schematic capacitors and values
+# ----------------------------------------------------------------------------
+
+def test_summer_and_trim_capacitors_from_the_schematics():
+    summer = blocks.pick_mims(Path(blocks.CIRCUITS) / "summer.spice", blocks.SUMMER_MIMS)
+    assert summer["cf_p"] == [(11.03, 11.03)]
+    assert summer["cd_n"] == [(5.15, 5.15)]
+    trim = blocks.pick_mims(Path(blocks.CIRCUITS) / "trim_dac.spice", blocks.TRIM_MIMS)
+    assert trim["ctrim_p"] == [(3.8, 3.8)] * 7
+
+
+def test_capacitor_missing_or_garbled_fails():
+    with pytest.raises(BlockError, match="XCfp"):
+        blocks.pick_mims(CASES / "summer_missing_cf.spice", blocks.SUMMER_MIMS)
+    with pytest.raises(BlockError, match="garbled"):
+        blocks.schematic_mims(CASES / "summer_garbled_size.spice")
+
+
+def test_mim_deck_sums_units():
+    deck = blocks.mim_deck("title", "/run/header.spice", {"ctrim_p": [(3.8, 3.8)] * 7})
+    assert deck.count("sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8") == 7
+    assert 'echo "ctrim_p = $&value"' in deck
+
+
+@pytest.mark.parametrize("text, value", [("8f", 8e-15), ("1.5p", 1.5e-12), ("10Meg", 1e7),
+                                         ("2.5e-3", 2.5e-3), ("3k", 3e3)])
+def test_spice_values(text, value):
+    assert blocks.spice_value(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["8ff", "pf", "1.2.3n", ""])
+def test_garbled_spice_values_fail(text):
+    with pytest.raises(BlockError):
+        blocks.spice_value(text)
+
+
+def test_wire_load_from_the_integrator():
+    loads = blocks.wire_load(Path(blocks.CIRCUITS) / "integrator1.spice", ["Cws1p", "Cws1n"])
+    assert loads == {"Cws1p": pytest.approx(8e-15), "Cws1n": pytest.approx(8e-15)}
+    with pytest.raises(BlockError, match="Cwxx"):
+        blocks.wire_load(Path(blocks.CIRCUITS) / "integrator1.spice", ["Cwxx"])

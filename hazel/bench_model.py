@@ -25,9 +25,13 @@ SEED_COMPARATOR = 1
 # um2, as a sign-off mismatch sample applies it (the project's design notes, section 6)
 MIM_MISMATCH = 4.7e-3
 
-GAIN_READ_FROM = 380e-6   # the gain deck's ramp starts here
+GAIN_READ_FROM = 330e-6   # the gain deck's ramp starts here
 OTA2_SPAN_V    = 0.4      # OTA2 output swing that its gain is read over, differential
 UNIT_INSTANCE  = "XU11"   # one caps_int1 unit
+
+# The trim_step deck lets ngspice take 5 ns steps throughout. Held to 20 ns it read the same
+# step within 0.01 % at tt (299.52 uV against 299.50 uV) in about a quarter of the time.
+TRIM_STEP_LIMIT = {".tran 5n {tstop} uic": ".tran 5n {tstop} 0 20n uic"}
 
 
 class Corner:
@@ -46,9 +50,10 @@ class Corner:
             raise BlockError("SIGNOFF_VDD or SIGNOFF_TEMP is not a number") from None
         self.times = {}
 
-    def run(self, template, name, overrides=None, mismatch_seed=None):
+    def run(self, template, name, overrides=None, mismatch_seed=None, replacements=None):
         start = time.monotonic()
-        deck = blocks.build_deck(template, self.header, self.netlist, overrides, mismatch_seed)
+        deck = blocks.build_deck(template, self.header, self.netlist, overrides, mismatch_seed,
+                                 replacements)
         text = blocks.run_ngspice(deck, self.directory, name)
         self.times[name] = time.monotonic() - start
         return text
@@ -136,7 +141,8 @@ def capacitors(corner):
 
 
 def trim(corner):
-    corner.run(os.path.join(blocks.ROOT, "benches", "trim_step.sp"), "trim_step")
+    corner.run(os.path.join(blocks.ROOT, "benches", "trim_step.sp"), "trim_step",
+               replacements=TRIM_STEP_LIMIT)
     figures = post.trim_step(post.Bench(corner.directory, corner.vdd))
     return {"trim_lsb_v": figures["trim_lsb_uv"] * 1e-6}, figures
 

@@ -103,7 +103,19 @@ def set_params(lines, overrides):
     return result
 
 
-def build_deck(template, header, netlist, overrides=None, mismatch_seed=None):
+def replace_lines(lines, replacements):
+    left = dict(replacements)
+    result = []
+    for line in lines:
+        if line.strip() in left:
+            line = left.pop(line.strip())
+        result.append(line)
+    if left:
+        raise BlockError(f"no line '{next(iter(left))}' to replace")
+    return result
+
+
+def build_deck(template, header, netlist, overrides=None, mismatch_seed=None, replacements=None):
     cells = subckt_names(read_text(netlist))
     if not cells:
         raise BlockError(f"{netlist}: no subcircuit")
@@ -117,6 +129,7 @@ def build_deck(template, header, netlist, overrides=None, mismatch_seed=None):
             continue
         body.append(line)
     body = set_params(body, overrides or {})
+    body = replace_lines(body, replacements or {})
 
     # The first seed option that ngspice reads is the one it draws with, so it goes ahead of
     # the header, and the mismatch switch after it.

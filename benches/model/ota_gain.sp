@@ -20,8 +20,8 @@ Hazel-Sigma OTA1 and OTA2 incremental DC gain over the swing
 * The method of the ota1_gain bench, with the target ramped past OTA1's output limit. Both
 * amplifiers are read once a cycle, late in phase 1.
 .param tstart  = 80u
-.param tsettle = 380u
-.param tend    = 1.78m
+.param tsettle = 330u
+.param tend    = 1.23m
 
 Vdd    vdd   0     pwl(0 0 5u {vdd})
 Ib1    vdd   ibx1  2u
@@ -90,7 +90,7 @@ Rinn2  innx2 inn2  10Meg
 
 .control
 save outp1 outn1 inp1 inn1 outp2 outn2 inp2 inn2
-tran 1953.125n 1.78m 950n 50n uic
+tran 1953.125n 1.23m 950n 50n uic
 let vod1 = v(outp1)-v(outn1)
 let vid1 = v(inp1)-v(inn1)
 let vod2 = v(outp2)-v(outn2)

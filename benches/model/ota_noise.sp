@@ -153,7 +153,7 @@ setplot previous
 wrdata resistor_noise.dat onoise_spectrum
 
 ac lin 1 100k 100k
-let cin = imag(i(vg3p))/(2*pi*100e3*0.5)
+let cin = -imag(i(vg3p))/(2*pi*100e3*0.5)
 let cin_n = imag(i(vg3n))/(2*pi*100e3*0.5)
 echo "ota1_input_cap_p = $&cin"
 echo "ota1_input_cap_n = $&cin_n"

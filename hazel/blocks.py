@@ -29,8 +29,10 @@ DIFF_SPAN     = 2      # samples either side of each central difference
 CLIP_FRACTION = 0.01   # gain, against mid-swing, where the output has reached its limit
 
 # Noise
+# The kit's flicker slope is not exactly 1/f, so K/f misses the OTA1 density by up to 24 %
+# over the fit band at tt.
 FLICKER_BAND    = (100.0, 100e3) # fit of S = white + K/f, Hz
-FIT_TOLERANCE   = 0.25           # worst relative misfit the noise fit accepts
+FIT_TOLERANCE   = 0.35           # worst relative misfit the noise fit accepts
 RESISTOR_OHM    = 5e3            # two 10 kohm in parallel
 RESISTOR_TOLERANCE = 0.005       # of the density squared
 

@@ -313,3 +313,24 @@ def test_deck_line_replaced_or_missing_fails(deck_tree):
     assert "X1 b 0 upper" in deck.splitlines()
     with pytest.raises(BlockError, match="to replace"):
         blocks.build_deck(template, "/run/header.spice", netlist, replacements={".tran 5n 1u": ".tran 5n 2u"})
+
+
+# ----------------------------------------------------------------------------
+# Bench environment
+# ----------------------------------------------------------------------------
+
+def test_corner_needs_every_variable():
+    from hazel import bench_model
+    environ = {"SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": "/run", "SIGNOFF_HEADER": "/run/h.spice",
+               "SIGNOFF_NETLIST": "/run/c.spice", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}
+    assert bench_model.Corner(environ).temp_c == 27.0
+    for name in environ:
+        with pytest.raises(BlockError, match=name):
+            bench_model.Corner({key: value for key, value in environ.items() if key != name})
+    with pytest.raises(BlockError, match="not a number"):
+        bench_model.Corner({**environ, "SIGNOFF_TEMP": "hot"})
+
+
+def test_cap_sigma_of_a_half_picofarad_unit():
+    from hazel import bench_model
+    assert bench_model.cap_sigma() == pytest.approx(4.7e-3 / 15.66)

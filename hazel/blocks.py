@@ -337,10 +337,15 @@ def inband_noise(params, ota1_white_v2, ota1_flicker_k):
         params["ch2a_p"] + params["ch2a_n"] + params["ch2b_p"] + params["ch2b_n"])
     sampled += cs + 0.5 * (params["ctrim_p"] + params["ctrim_n"])
     kt = BOLTZMANN * (params["temp_c"] + 273.15)
+    thermal = ota1_white_v2 * factor**2 / OSR
+    flicker = ota1_flicker_k * factor**2 * math.log(band / (FS_HZ / FFT_SIZE))
+    ktc = 2 * 2 * kt * sampled / cs**2 / OSR
     return {
-        "ota1_thermal_inband_v2": ota1_white_v2 * factor**2 / OSR,
-        "ota1_flicker_inband_v2": ota1_flicker_k * factor**2 * math.log(band / (FS_HZ / FFT_SIZE)),
-        "ktc_inband_v2":          2 * 2 * kt * sampled / cs**2 / OSR,
+        "ota1_thermal_inband_v2": thermal,
+        "ota1_flicker_inband_v2": flicker,
+        "ktc_inband_v2":          ktc,
+        "ota1_thermal_over_ktc":  thermal / ktc,
+        "ota1_flicker_over_ktc":  flicker / ktc,
         "capacitor_factor":       factor,
     }
 

@@ -334,3 +334,11 @@ def test_corner_needs_every_variable():
 def test_cap_sigma_of_a_half_picofarad_unit():
     from hazel import bench_model
     assert bench_model.cap_sigma() == pytest.approx(4.7e-3 / 15.66)
+
+
+def test_inband_ratios_against_ktc():
+    figures = blocks.inband_noise(nominal_caps(), 4e-9, 1e-11)
+    assert figures["ota1_thermal_over_ktc"] == pytest.approx(
+        figures["ota1_thermal_inband_v2"] / figures["ktc_inband_v2"])
+    assert figures["ota1_flicker_over_ktc"] == pytest.approx(
+        figures["ota1_flicker_inband_v2"] / figures["ktc_inband_v2"])

@@ -8,8 +8,6 @@ import os
 import sys
 import time
 
-import numpy as np
-
 import model.figures
 from hazel import blocks, post
 from hazel.blocks import BlockError

@@ -309,10 +309,12 @@ def test_wire_load_from_the_integrator():
 
 def test_deck_line_replaced_or_missing_fails(deck_tree):
     _, template, netlist = deck_tree
-    deck = blocks.build_deck(template, "/run/header.spice", netlist, replacements={"X1 a 0 upper": "X1 b 0 upper"})
+    deck = blocks.build_deck(template, "/run/header.spice", netlist,
+                             replacements={"X1 a 0 upper": "X1 b 0 upper"})
     assert "X1 b 0 upper" in deck.splitlines()
     with pytest.raises(BlockError, match="to replace"):
-        blocks.build_deck(template, "/run/header.spice", netlist, replacements={".tran 5n 1u": ".tran 5n 2u"})
+        blocks.build_deck(template, "/run/header.spice", netlist,
+                          replacements={".tran 5n 1u": ".tran 5n 2u"})
 
 
 # ----------------------------------------------------------------------------

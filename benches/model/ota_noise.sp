@@ -51,7 +51,8 @@ Cws1n  s1n 0 8f
 Cwwp   wp  0 25f
 Cwwn   wn  0 25f
 
-* DC point through 1 GH chokes, open in AC; the servos saturate as in the loop benches
+* DC point through chokes large enough to stay open down to 1 Hz; the servos saturate as in
+* the loop benches
 Bs1p   d1p   0     v = v(vcmi)+0.05*tanh(10*(v(wp)-v(wn)))
 Bs1n   d1n   0     v = v(vcmi)-0.05*tanh(10*(v(wp)-v(wn)))
 Bc1    d1c   0     v = 0.6+0.4*tanh(125*(0.5*(v(wp)+v(wn))-v(vcm)))

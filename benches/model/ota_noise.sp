@@ -51,7 +51,7 @@ Cws1n  s1n 0 8f
 Cwwp   wp  0 25f
 Cwwn   wn  0 25f
 
-* DC point through chokes large enough to stay open down to 1 Hz; the servos saturate as in
+* DC point through chokes that stay open in AC down to 1 Hz, with servos that saturate as in
 * the loop benches
 Bs1p   d1p   0     v = v(vcmi)+0.05*tanh(10*(v(wp)-v(wn)))
 Bs1n   d1n   0     v = v(vcmi)-0.05*tanh(10*(v(wp)-v(wn)))

@@ -278,7 +278,7 @@ def integrate(x, y):
 
 def noise_figures(freq, onoise, inoise, band=FLICKER_BAND):
     # onoise and inoise are densities in V/rtHz as ngspice gives them. The fit of
-    # S = white + K/f is weighted to relative error over the band; the sampled white
+    # S = white + K/f is weighted to relative error over the band. The sampled white
     # variance is the output noise less its 1/f part, over the low-frequency noise gain.
     freq = np.asarray(freq, dtype=float)
     out = np.asarray(onoise, dtype=float) ** 2
@@ -351,8 +351,8 @@ def inband_noise(params, ota1_white_v2, ota1_flicker_k):
 
 
 def capacitor_factor(params):
-    # (Cs + Ch1 + Ch2 + Ctrim)/Cs, the capacitors switched onto the summing node; csum stays
-    # on it in both phases
+    # (Cs + Ch1 + Ch2 + Ctrim)/Cs, the capacitors switched onto the summing node. csum stays
+    # on the node in both phases, so it is left out.
     factors = []
     for side in "pn":
         total = sum(params[f"{name}_{side}"] for name in ("cs", "ch1", "ctrim"))

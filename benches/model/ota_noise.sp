@@ -107,7 +107,7 @@ Lc2    d2c   cm2   1e15
 * OTA1 input capacitance
 * ----------------------------------------------------------------------------
 
-* A copy with its outputs on sources at vcm and its gates driven in antiphase; the current
+* A copy with its outputs on sources at vcm and its gates driven in antiphase. The current
 * into each gate over the gate's AC voltage gives the input devices' share of the summing node.
 Ib3    vdd   ibias3 2u
 Xbias3 ibias3 vbp3 vbpc3 vbnc3 vbn3 vdd 0 bias

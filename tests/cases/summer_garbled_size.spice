@@ -1,6 +1,8 @@
 * ============================================================================
-* summer.spice            OTA2 summing stage ahead of the quantizer
+* summer_garbled_size.spice Summer netlist with one garbled capacitor width
 * ============================================================================
+
+* Made from circuits/summer.spice with sed 's/w=5.15 l=5.15 $ 56.25/w=5.1x5 l=5.15 $ 56.25/' on XCdap.
 
 .include ota2.spice
 .include cmfb.spice

@@ -1,6 +1,8 @@
 * ============================================================================
-* summer.spice            OTA2 summing stage ahead of the quantizer
+* summer_missing_cf.spice Summer netlist without its Cf p capacitor
 * ============================================================================
+
+* Made from circuits/summer.spice with grep -v '^XCfp'.
 
 .include ota2.spice
 .include cmfb.spice

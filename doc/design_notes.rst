@@ -235,6 +235,34 @@ common-mode error, with no bound. It is now clamped to 0.3 V to 1.2 V, which giv
 revision 1efe9ac). A tanh servo of the same gain, tried first on copies of the deck, lost the
 operating point at tt.
 
+1.21 OTA1's noise is four times its budget
+------------------------------------------
+
+The first model bench runs (signoff sim of the model bench at tt, ss_cold and ff_hot, revisions
+d1e7ad4 and 764cf08 of the model-bench work) gave SNDR at -6 dBFS of 72.8 dB, 74.3 dB and
+72.0 dB and DR of 78.9 dB, 80.5 dB and 78.0 dB, so both rows miss at tt and ff_hot. The .noise
+run puts OTA1's input-referred white density at 1.53e-15 V2/Hz at tt, which over the phase-2
+noise bandwidth of 2.45 MHz is 3.75e-9 V2 a sample. In band and referred to the input through
+the capacitor factor of 4.21 that is 1.04e-9 V2 of thermal and 0.83e-9 V2 of 1/f noise, against
+1.05e-9 V2 of kT/C, where the plan allowed 0.35e-9 V2 and 0.2e-9 V2. A per-device noise summary
+at 100 kHz gave about 87 % of OTA1's output noise to the folding sinks, which carry 15.4 uA
+against the input pair's 11 uA and have a larger gm than the pair. On the tt parameters the model
+gives 77.6 dB with kT/C alone and 74.7 dB with OTA1's white and 1/f noise both halved, and it
+changes by less than 0.3 dB for OTA1 gains between 1000 and 6000, so gain is not the limit. The
+fix is a quieter OTA1 (lower sink gm against the pair, a larger effective load and more device
+area for 1/f), which is the first recorded attempt on the sndr and dynamic_range rows.
+
+1.22 The planted model fault stopped the model bench
+-----------------------------------------------------
+
+OTA1 is simulated as extracted, so a slip in its schematic never reaches a bench. The planted
+model fault is therefore a patch to the layout script, which ties the NMOS cascode gates to vbn
+and drops OTA1's gain to about 40. The model bench then stops, because the trim_step deck of the
+broken integrator gives a trim step of -9.2 uV, which the model's parameter check refuses. With
+the design trim step put in by hand the same parameters give 53.3 dB. A fault that stops its bench
+is not a catch, and the sndr row misses at tt and ff_hot without any fault, so the patch stays
+out of the configuration until the row is met (pending list, fault_model).
+
 2. Range crossings
 ==================
 

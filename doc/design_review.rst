@@ -66,8 +66,10 @@ The table below lists every finding with its failing case, severity, fix and cov
      - OTA1 noise could not meet 25 % of kT/C with the planned load.
      - serious
      - CL,eff about 2.8 pF, gm 100 uS, large devices for 1/f noise.
-     - Model bench (not built yet).
-     - pending
+     - Model bench: OTA1's in-band thermal and 1/f noise against kT/C from .noise at every
+       corner; rows sndr and dynamic_range.
+     - missed (OTA1 noise about equal to kT/C, rows sndr and dynamic_range pending, design notes,
+       section 1.21)
    * - R6
      - pfet_01v8 input pairs left the tail in triode at ss_cold.
      - serious
@@ -144,15 +146,18 @@ The table below lists every finding with its failing case, severity, fix and cov
      - OTA1 redesigned to at least 66 dB over +-0.45 V a side and run in the modulator; holds
        drawn common-centroid and checked extracted.
      - Rows ota1_dc_gain and ota1_dc_gain_low_supply; drawn-core goals ota1_dc_gain and
-       hold_match. The model that takes the gain and ratios is not built yet.
-     - circuit part met (70.8 dB at worst, holds within 0.16 fF); model part pending
+       hold_match; the model bench reads OTA1's gain curve and the extracted capacitors of each
+       corner, and tests/test_model.py checks the SQNR at gains of 500 and 1000.
+     - circuit part met (70.8 dB at worst, holds within 0.16 fF); the model moves less than
+       0.3 dB between gains of 1000 and 6000 at tt, so noise, not gain, sets the sndr row
    * - F3
      - KLU refuses the noise analysis that the model needs.
      - moderate
      - The model bench's noise run sets the sparse solver and checks itself against a
        resistor's 4kTR.
-     - Model bench (not built yet).
-     - pending
+     - Model bench: its noise deck sets the sparse solver and checks two 10 kohm resistors
+       against 4kT x 5 kohm in the same run, failing beyond 0.5 %.
+     - met (check error 3.5e-7 at every corner)
    * - F4
      - No mismatch had been sampled.
      - serious

@@ -184,6 +184,12 @@ at xin = 0 also gave 0.0000 FS, so the difference is within the 0.001 FS that th
 for. Both runs use the same deck as the modulator bench. The finding's calibration part (pins at
 +0.5 FS and -0.9 FS during the search) waits for the calibration bench.
 
+The model sweep of R7 was run with ``make model-sweep`` on the parameters that the model bench
+measured at each corner (model-bench runs of revisions d1e7ad4 and 764cf08): DC inputs from -1.0
+to +1.0 FS in 0.02 FS steps and sines up to 0 dBFS. The loop stays bounded, with OTA1 never at its
+limit, up to 0.82 FS DC at tt and ss_cold and 0.80 FS at ff_hot, and for sines up to -1.5 dBFS,
+-1.4 dBFS and -1.5 dBFS. The datasheet states 0.80 FS and -1.5 dBFS as the MSA.
+
 The whole modulator was run once past its maximum stable amplitude with ``make overload-check``
 (modulator bench at xin = +0.95, typical corner, revision ffe57e4). Over the 256-cycle record the
 sinc2 mean was 0.9636 FS, 0.0136 FS above the input, and the loop residuals rose to 0.117 FS for

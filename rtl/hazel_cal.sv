@@ -27,7 +27,7 @@ module hazel_cal (
     localparam int          CLEAR_START  = 3;
     localparam logic [6:0]  TRIM_START   = 7'd64;
 
-    // In the loop model the longest run of equal nonzero codes is 10 at the DC MSA of 0.82 FS, 18
+    // In the loop model the longest run of equal nonzero codes is 10 at a DC input of 0.82 FS, 18
     // at 0.86 FS, where OTA1 already clips, and 23 at 0.9 FS. A diverged loop repeats one code for
     // thousands of cycles, so a run of 64 is more than three times the longest below 0.9 FS and
     // still clears within 125 us.

@@ -10,37 +10,48 @@
 # the left, then the gate of each finger between them.  The left and right
 # halves of every row are mirror images with the p and n nets exchanged.
 
-# tail halves at the ends, loads and their cascodes in the middle
+# Tail fingers at the ends and two at the centre, loads and their cascodes
+# between them
 set ota1_pmos_strips {
-    tail tail vdd tail vdd tail vdd srcp outp srcp vdd srcn outn srcn vdd tail vdd tail vdd tail tail
+    tail tail vdd tail vdd tail vdd tail vdd tail vdd srcp outp srcp vdd srcp outp srcp vdd
+    tail
+    vdd srcn outn srcn vdd srcn outn srcn vdd tail vdd tail vdd tail vdd tail vdd tail tail
 }
 set ota1_pmos_gates {
-    tail vbp vbp vbp vbp vbp vbp vbpc vbpc vbp vbp vbpc vbpc vbp vbp vbp vbp vbp vbp tail
+    tail vbp vbp vbp vbp vbp vbp vbp vbp vbp vbp vbpc vbpc vbp vbp vbpc vbpc vbp
+    vbp vbp
+    vbp vbpc vbpc vbp vbp vbpc vbpc vbp vbp vbp vbp vbp vbp vbp vbp vbp vbp tail
 }
 
 # Input pair in two rows, each drain shared by two fingers.  The rows are
 # exchanged copies, which puts both devices on one centroid.
 set ota1_pair_high_strips {
-    tail tail foldn tail foldp tail foldn tail foldp tail foldn tail foldp tail tail
+    tail tail foldn tail foldp tail foldn tail foldp tail foldn tail foldp
+    tail foldn tail foldp tail foldn tail foldp tail foldn tail foldp tail tail
 }
 set ota1_pair_high_gates {
-    tail inp inp inn inn inp inp inn inn inp inp inn inn tail
+    tail inp inp inn inn inp inp inn inn inp inp inn inn
+    inp inp inn inn inp inp inn inn inp inp inn inn tail
 }
 set ota1_pair_low_strips {
-    tail tail foldp tail foldn tail foldp tail foldn tail foldp tail foldn tail tail
+    tail tail foldp tail foldn tail foldp tail foldn tail foldp tail foldn
+    tail foldp tail foldn tail foldp tail foldn tail foldp tail foldn tail tail
 }
 set ota1_pair_low_gates {
-    tail inn inn inp inp inn inn inp inp inn inn inp inp tail
+    tail inn inn inp inp inn inn inp inp inn inn inp inp
+    inn inn inp inp inn inn inp inp inn inn inp inp tail
 }
 
 # NMOS cascodes, one cell a side
-set ota1_cascode_p_strips {outp foldp outp foldp outp}
-set ota1_cascode_n_strips {outn foldn outn foldn outn}
-set ota1_cascode_gates    {vbnc vbnc vbnc vbnc}
+set ota1_cascode_p_strips {outp foldp outp foldp outp foldp outp foldp outp}
+set ota1_cascode_n_strips {outn foldn outn foldn outn foldn outn foldn outn}
+set ota1_cascode_gates    {vbnc vbnc vbnc vbnc vbnc vbnc vbnc vbnc}
 
-# Folding sinks in one row.  Fixed (vbn) and common-mode (cmfb) drains of
-# both sides alternate about the centre, with a dummy pair there, so each
-# of the four devices has its centroid on the middle strip.
+# Folding sinks in two equal rows about their gate channel.  Fixed (vbn)
+# and common-mode (cmfb) drains of both sides alternate about the centre,
+# with a dummy pair there, so each of the four devices has its centroid on
+# the middle strip.  Fingers stay 20 um wide, because a wider finger puts
+# its middle more than 15 um from the ring's taps (LU.2).
 set ota1_sink_strips {
     vss vss foldn vss foldp vss foldn vss foldp vss foldp vss foldn vss foldp vss
     vss vss foldn vss foldp vss foldn vss foldn vss foldp vss foldn vss foldp vss vss
@@ -57,6 +68,7 @@ set ota1_sink_gates {
 # In each channel the lanes of the row below come first and those of the
 # row above last, so drops from the two rows never cross.
 set ota1_channels {
+    sink_low_drains {vss foldp foldn}
     sink_gates {vss cmfb vbn}
     sink_drains {vss foldp foldn vbnc}
     cascode_drains {foldp foldn {outp outn} tail inn inp}
@@ -68,8 +80,8 @@ set ota1_channels {
 # x and channels joined of each net's riser
 set ota1_risers {
     tail  {  0.0 {cascode_drains pair_drains pair_gates pmos_gates}}
-    foldp { -5.0 {sink_drains cascode_drains pair_drains}}
-    foldn {  5.0 {sink_drains cascode_drains pair_drains}}
+    foldp { -5.0 {sink_low_drains sink_drains cascode_drains pair_drains}}
+    foldn {  5.0 {sink_low_drains sink_drains cascode_drains pair_drains}}
     inp   { -7.5 {cascode_drains pair_gates}}
     inn   {  7.5 {cascode_drains pair_gates}}
     outp  {-12.0 {cascode_drains pair_gates}}
@@ -77,9 +89,9 @@ set ota1_risers {
 }
 
 set ota1_lane_pitch   0.6
-set ota1_cascode_x    8.6
-set ota1_cap_side     21.2
-set ota1_cap_gap      26.0
+set ota1_cascode_x    12.6
+set ota1_cap_side     44.0
+set ota1_cap_gap      48.0
 
 # ----------------------------------------------------------------------------
 # Drawing
@@ -115,17 +127,18 @@ proc draw_ota1 {} {
 
     begin_cell ota1
     set ties {viagl 100 viagr 100}
-    set sink      [mos_row ota1_sink      sky130_fd_pr__nfet_01v8     10 4 32 bottom $ties]
-    set cascode   [mos_row ota1_cascode   sky130_fd_pr__nfet_01v8     10 2 4  bottom $ties]
-    set pair_low  [mos_row ota1_pair_low  sky130_fd_pr__pfet_01v8_lvt 10 2 14 bottom $ties]
-    set pair_high [mos_row ota1_pair_high sky130_fd_pr__pfet_01v8_lvt 10 2 14 top    $ties]
-    set pmos      [mos_row ota1_pmos      sky130_fd_pr__pfet_01v8     10 2 20 top    $ties]
+    set sink_low  [mos_row ota1_sink_low  sky130_fd_pr__nfet_01v8     20 8 32 top    $ties]
+    set sink      [mos_row ota1_sink      sky130_fd_pr__nfet_01v8     20 8 32 bottom $ties]
+    set cascode   [mos_row ota1_cascode   sky130_fd_pr__nfet_01v8     10 2 8  bottom $ties]
+    set pair_low  [mos_row ota1_pair_low  sky130_fd_pr__pfet_01v8_lvt 10 2 26 bottom $ties]
+    set pair_high [mos_row ota1_pair_high sky130_fd_pr__pfet_01v8_lvt 10 2 26 top    $ties]
+    set pmos      [mos_row ota1_pmos      sky130_fd_pr__pfet_01v8     10 2 38 top    $ties]
     set capacitor [capacitor_cell ota1_cc sky130_fd_pr__cap_mim_m3_1 $ota1_cap_side $ota1_cap_side]
 
     # Rows and channels alternate upwards.  The pair rows sit a half pitch
     # apart, so the drains of one fall between those of the other.
     set shift [on_grid [expr {[dict get $pair_low pitch] / 4.0}]]
-    set rows [list sink $sink 0.0 cascode $cascode 0.0 pair_low $pair_low [expr {-$shift}] \
+    set rows [list sink_low $sink_low 0.0 sink $sink 0.0 cascode $cascode 0.0 pair_low $pair_low [expr {-$shift}] \
                   pair_high $pair_high $shift pmos $pmos 0.0]
     set y 0.0
     set row_y {}
@@ -139,6 +152,7 @@ proc draw_ota1 {} {
     }
     set channel_top $top
 
+    set sink_low_y  [dict get $row_y sink_low]
     set sink_y      [dict get $row_y sink]
     set cascode_y   [dict get $row_y cascode]
     set pair_low_y  [dict get $row_y pair_low]
@@ -147,6 +161,7 @@ proc draw_ota1 {} {
     set cascode_p_x [expr {-$ota1_cascode_x}]
     set cascode_n_x $ota1_cascode_x
 
+    place ota1_sink_low  0.0          $sink_low_y
     place ota1_sink      0.0          $sink_y
     place ota1_cascode   $cascode_p_x $cascode_y
     place ota1_cascode   $cascode_n_x $cascode_y
@@ -155,6 +170,8 @@ proc draw_ota1 {} {
     place ota1_pmos      0.0          $pmos_y
 
     # drains and gates
+    ota1_connect $sink_low 0.0 $sink_low_y $ota1_sink_strips $ota1_sink_gates sink_low_drains \
+        sink_gates
     ota1_connect $sink 0.0 $sink_y $ota1_sink_strips $ota1_sink_gates sink_drains sink_gates
     ota1_connect $cascode $cascode_p_x $cascode_y $ota1_cascode_p_strips $ota1_cascode_gates \
         cascode_drains sink_drains
@@ -167,6 +184,8 @@ proc draw_ota1 {} {
     ota1_connect $pmos 0.0 $pmos_y $ota1_pmos_strips $ota1_pmos_gates pair_gates pmos_gates
 
     # guard rings: NMOS to vss, the pair's well to tail, the PMOS well to vdd
+    ota1_tie $sink_low 0.0 $sink_low_y sink_low_drains vss {-1 1}
+    ota1_tie $sink_low 0.0 $sink_low_y sink_gates vss {-1 1}
     ota1_tie $sink 0.0 $sink_y sink_gates vss {-1 1}
     ota1_tie $sink 0.0 $sink_y sink_drains vss {-1 1}
     ota1_tie $cascode $cascode_p_x $cascode_y sink_drains vss -1

@@ -47,18 +47,24 @@ set ota1_cascode_p_strips {outp foldp outp foldp outp foldp outp foldp outp}
 set ota1_cascode_n_strips {outn foldn outn foldn outn foldn outn foldn outn}
 set ota1_cascode_gates    {vbnc vbnc vbnc vbnc vbnc vbnc vbnc vbnc}
 
-# Folding sinks in two equal rows about their gate channel.  Fixed (vbn)
-# and common-mode (cmfb) drains of both sides alternate about the centre,
-# with a dummy pair there, so each of the four devices has its centroid on
-# the middle strip.  Fingers stay 20 um wide, because a wider finger puts
-# its middle more than 15 um from the ring's taps (LU.2).
+# Folding sinks in two rows about their gate channel, the fixed ones (vbn)
+# long below and the common-mode ones (cmfb) short above.  Drains of the two
+# sides run p n n p along each row, so both sides share its centroid.  The
+# fixed fingers stay 20 um wide, because a wider finger puts its middle more
+# than 15 um from the ring's taps (LU.2).
+set ota1_sink_low_strips {
+    vss vss foldp vss foldn vss foldn vss foldp vss foldp vss foldn vss foldn vss foldp vss
+    foldp vss foldn vss foldn vss foldp vss foldp vss foldn vss foldn vss foldp vss vss
+}
+set ota1_sink_low_gates {
+    vss vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn
+    vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn vbn vss
+}
 set ota1_sink_strips {
-    vss vss foldn vss foldp vss foldn vss foldp vss foldp vss foldn vss foldp vss
-    vss vss foldn vss foldp vss foldn vss foldn vss foldp vss foldn vss foldp vss vss
+    vss vss foldp vss foldn vss foldn vss foldp vss foldp vss foldn vss foldn vss foldp vss vss
 }
 set ota1_sink_gates {
-    vss cmfb cmfb cmfb cmfb vbn vbn vbn vbn cmfb cmfb cmfb cmfb vbn vbn vss
-    vss vbn vbn cmfb cmfb cmfb cmfb vbn vbn vbn vbn cmfb cmfb cmfb cmfb vss
+    vss cmfb cmfb cmfb cmfb cmfb cmfb cmfb cmfb cmfb cmfb cmfb cmfb cmfb cmfb cmfb cmfb vss
 }
 
 # ----------------------------------------------------------------------------
@@ -69,7 +75,7 @@ set ota1_sink_gates {
 # row above last, so drops from the two rows never cross.
 set ota1_channels {
     sink_low_drains {vss foldp foldn}
-    sink_gates {vss cmfb vbn}
+    sink_gates {vbn vss cmfb}
     sink_drains {vss foldp foldn vbnc}
     cascode_drains {foldp foldn {outp outn} tail inn inp}
     pair_drains {tail foldp foldn}
@@ -123,12 +129,13 @@ proc draw_ota1 {} {
     global ota1_pmos_strips ota1_pmos_gates ota1_pair_high_strips ota1_pair_high_gates
     global ota1_pair_low_strips ota1_pair_low_gates ota1_cascode_p_strips ota1_cascode_n_strips
     global ota1_cascode_gates ota1_sink_strips ota1_sink_gates ota1_channels ota1_risers
+    global ota1_sink_low_strips ota1_sink_low_gates
     global ota1_lane_pitch ota1_cascode_x ota1_cap_side ota1_cap_gap
 
     begin_cell ota1
     set ties {viagl 100 viagr 100}
-    set sink_low  [mos_row ota1_sink_low  sky130_fd_pr__nfet_01v8     20 8 32 top    $ties]
-    set sink      [mos_row ota1_sink      sky130_fd_pr__nfet_01v8     20 8 32 bottom $ties]
+    set sink_low  [mos_row ota1_sink_low  sky130_fd_pr__nfet_01v8     20 8 34 top    $ties]
+    set sink      [mos_row ota1_sink      sky130_fd_pr__nfet_01v8     10 4 18 bottom $ties]
     set cascode   [mos_row ota1_cascode   sky130_fd_pr__nfet_01v8     10 2 8  bottom $ties]
     set pair_low  [mos_row ota1_pair_low  sky130_fd_pr__pfet_01v8_lvt 10 2 26 bottom $ties]
     set pair_high [mos_row ota1_pair_high sky130_fd_pr__pfet_01v8_lvt 10 2 26 top    $ties]
@@ -170,8 +177,8 @@ proc draw_ota1 {} {
     place ota1_pmos      0.0          $pmos_y
 
     # drains and gates
-    ota1_connect $sink_low 0.0 $sink_low_y $ota1_sink_strips $ota1_sink_gates sink_low_drains \
-        sink_gates
+    ota1_connect $sink_low 0.0 $sink_low_y $ota1_sink_low_strips $ota1_sink_low_gates \
+        sink_low_drains sink_gates
     ota1_connect $sink 0.0 $sink_y $ota1_sink_strips $ota1_sink_gates sink_drains sink_gates
     ota1_connect $cascode $cascode_p_x $cascode_y $ota1_cascode_p_strips $ota1_cascode_gates \
         cascode_drains sink_drains

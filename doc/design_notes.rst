@@ -248,9 +248,65 @@ the capacitor factor of 4.21 that is 1.04e-9 V2 of thermal and 0.83e-9 V2 of 1/f
 at 100 kHz gave about 87 % of OTA1's output noise to the folding sinks, which carry 15.4 uA
 against the input pair's 11 uA and have a larger gm than the pair. On the tt parameters the model
 gives 77.6 dB with kT/C alone and 74.7 dB with OTA1's white and 1/f noise both halved, and it
-changes by less than 0.3 dB for OTA1 gains between 1000 and 6000, so gain is not the limit. The
-fix is a quieter OTA1 (lower sink gm against the pair, a larger effective load and more device
-area for 1/f), which is the first recorded attempt on the sndr and dynamic_range rows.
+changes by less than 0.3 dB for OTA1 gains between 1000 and 6000, so gain is not the limit.
+
+A per-device .noise run of the phase-2 set-up gave the old folding sinks about 77 % of OTA1's
+thermal noise and the input pair about 17 %, with 312 uS of sink gm against 161 uS in the pair.
+The sinks' gm per microampere is set by the bias reference's density at vbn, so resizing them
+alone does not lower it. OTA1 was therefore doubled with its load: tail 200/2 at 41 uA, input pair
+240/2 at 20.4 uA a side (300 uS), fixed sinks 320/8 in a row of their own (longer for 1/f),
+cascodes and loads twice as wide, and 3.9 pF of MIM on each output in place of 0.9 pF. The
+noise bandwidth stays near 2.3 MHz, so the sampled noise falls with the density. The CMFB sinks
+stay 80/4, because at L 8 they put about 45 pF on the cmfb node, which the 100 fF refresh could
+no longer move, and the trim bench found OTA1's outputs at the supply. The table below compares
+the model bench before and after (signoff sim of the model bench, the redesign at revision
+e146863 of its branch, merged as 9edd592).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - ss_cold after
+     - ff_hot after
+   * - White density (V2/Hz)
+     - 1.53e-15
+     - 8.22e-16
+     - 4.84e-16
+     - 1.16e-15
+   * - In-band thermal, input-referred (V2)
+     - 1.04e-9
+     - 0.50e-9
+     - 0.32e-9
+     - 0.70e-9
+   * - In-band 1/f, input-referred (V2)
+     - 0.83e-9
+     - 0.30e-9
+     - 0.23e-9
+     - 0.36e-9
+   * - kT/C in band (V2)
+     - 1.05e-9
+     - 1.05e-9
+     - 0.72e-9
+     - 1.41e-9
+   * - SNDR at -6 dBFS (dB)
+     - 72.83
+     - 75.43
+     - 76.93
+     - 74.43
+   * - DR (dB)
+     - 78.92
+     - 81.49
+     - 82.93
+     - 80.49
+
+The rows meet their limits at every corner, with 0.4 dB of margin at ff_hot. The cost is power
+(156.7 uW at tt, so the 150 uW stretch row is missed), OTA1's area (28,025 um2 from 10,420 um2),
+slower settling (0.029 % at tt against 0.1 %) and a slower recovery after clear, which moves the
+trim_code64 figure from about -0.09 mV to about -0.84 mV against its 1 mV limit. Every other
+transistor row holds at the three corners in the same runs, and the drawn-core configuration
+passes with the new layout.
 
 1.22 The planted model fault stopped the model bench
 -----------------------------------------------------

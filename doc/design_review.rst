@@ -68,8 +68,9 @@ The table below lists every finding with its failing case, severity, fix and cov
      - CL,eff about 2.8 pF, gm 100 uS, large devices for 1/f noise.
      - Model bench: OTA1's in-band thermal and 1/f noise against kT/C from .noise at every
        corner; rows sndr and dynamic_range.
-     - missed (OTA1 noise about equal to kT/C, rows sndr and dynamic_range pending, design notes,
-       section 1.21)
+     - met after a redesign of OTA1 (first cut: OTA1 noise about equal to kT/C in band, SNDR
+       72.0 dB at ff_hot; redesigned: SNDR at least 74.43 dB and DR at least 80.49 dB, design
+       notes, section 1.21)
    * - R6
      - pfet_01v8 input pairs left the tail in triode at ss_cold.
      - serious
@@ -149,7 +150,8 @@ The table below lists every finding with its failing case, severity, fix and cov
        hold_match; the model bench reads OTA1's gain curve and the extracted capacitors of each
        corner, and tests/test_model.py checks the SQNR at gains of 500 and 1000.
      - circuit part met (70.8 dB at worst, holds within 0.16 fF); the model moves less than
-       0.3 dB between gains of 1000 and 6000 at tt, so noise, not gain, sets the sndr row
+       0.3 dB between gains of 1000 and 6000 at tt, so noise, not gain, sets the sndr row; the
+       redesigned OTA1 keeps at least 72.0 dB over the swing
    * - F3
      - KLU refuses the noise analysis that the model needs.
      - moderate

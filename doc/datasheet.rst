@@ -48,8 +48,8 @@ The main figures are listed below. Each measured figure names the run that made 
      - 14,336 cycles, 28.0 ms at 512 kHz
      - RTL
    * - Maximum stable amplitude
-     - 0.82 FS DC, -1.4 dBFS sine
-     - model at ideal parameters, ``make model-sweep`` at revision ffe57e4
+     - 0.80 FS DC, -1.5 dBFS sine
+     - model on the parameters of each corner, ``make model-sweep`` (design review, recorded runs)
    * - SNDR at -6 dBFS, quantization and kT/C only
      - 77.0 dB
      - model at ideal parameters, ``make model-plots`` at revision f4695de
@@ -214,14 +214,16 @@ revision 4f7ba34), the search ends at codes 34 and 82 with -0.075 mV and -0.275 
 
 The short input disconnects inp and inn from both input branches. With short asserted and the pins
 at +0.5 FS the sinc2 mean was 0.0000 FS, as at xin = 0 without short (``make short-check``, typical
-corner, design review, section 3). A pin level of -0.9 FS during the search has not been run.
+corner, design review, section 3). The calibration bench simulates each mismatch sample's offset with the pins at +0.5 FS and at
+-0.9 FS and runs the search on the model for both; the pins move the offset by at most 3.4 uV
+(section 5, row offset_calibrated).
 
 3.3 Overload and maximum stable amplitude
 -----------------------------------------
 
-The loop is stable for DC inputs up to 0.82 FS and for sines up to -1.4 dBFS in the model at ideal
-parameters (``make model-sweep`` at revision ffe57e4, stable meaning that OTA1's output never
-reaches its limit). Inputs must stay within this maximum stable amplitude (MSA). Above it the loop
+The loop is stable for DC inputs up to 0.80 FS and for sines up to -1.5 dBFS in the model on the
+parameters that the model bench measured at each corner (``make model-sweep``; 0.82 FS at tt and
+ss_cold, 0.80 FS at ff_hot; stable meaning that OTA1's output never reaches its limit). Inputs must stay within this maximum stable amplitude (MSA). Above it the loop
 can run away and repeat one code.
 
 The logic watches the codes in every cycle. After a run of 64 equal nonzero codes it raises clear

@@ -309,15 +309,24 @@ transistor row holds at the three corners in the same runs, and the drawn-core c
 passes with the new layout.
 
 1.22 The planted model fault stopped the model bench
------------------------------------------------------
+----------------------------------------------------
 
 OTA1 is simulated as extracted, so a slip in its schematic never reaches a bench. The planted
 model fault is therefore a patch to the layout script, which ties the NMOS cascode gates to vbn
 and drops OTA1's gain to about 40. The model bench then stops, because the trim_step deck of the
 broken integrator gives a trim step of -9.2 uV, which the model's parameter check refuses. With
 the design trim step put in by hand the same parameters give 53.3 dB. A fault that stops its bench
-is not a catch, and the sndr row misses at tt and ff_hot without any fault, so the patch stays
-out of the configuration until the row is met (pending list, fault_model).
+is not a catch, and the sndr row then missed at tt and ff_hot without any fault.
+
+With the quieter OTA1 of section 1.21 met, the planted fault was redrawn for the new layout
+script. It ties the NMOS cascode gates to cmfb, the gate net of the common-mode sinks in the row
+below, in place of vbnc. The CMFB loop holds cmfb about 0.15 V under vbnc, so the cascodes pull
+the folding nodes to about 50 mV, the sinks enter triode and OTA1's gain falls to about 200 at
+every corner, while the integrator still works. Tying the gates to vbp broke the bias at ss_cold,
+and the PMOS cascodes on vbp or one load finger past its cascode left gains of 4,100 to 4,700,
+which the row does not see. On a patched copy the model bench gave SNDR of 65.8 dB, 65.2 dB and
+66.7 dB at tt, ss_cold and ff_hot (signoff sim of the model bench at revision 9dc54ab with the
+patch applied), with trim steps of 219 uV to 287 uV that the model accepts.
 
 2. Range crossings
 ==================

@@ -58,7 +58,7 @@ The table below lists every finding with its failing case, severity, fix and cov
      - serious
      - Large OTA1 input pair, model and calibration to take the capacitor factor.
      - Bench calibration at 8 samples and three corners, rows offset_calibrated and
-       offset_uncalibrated, goals that the final code stays in 4 to 123; model tests of the
+       offset_uncalibrated, calibration_code_min and calibration_code_max (final code in 4 to 123); model tests of the
        capacitor factor (tests/test_model.py).
      - met at tt (codes 33 to 83, signoff sim at revision 387b42d); the other corners in the
        sign-off run

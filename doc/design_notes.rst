@@ -562,8 +562,44 @@ The sinc2 mean moved by at most one step of the sinc2 (6.1e-5 FS), the power by 
 trim polarity mean by at most 1.2e-4 FS, so the step control costs no accuracy that a row can see. At
 ff_hot, trtol = 10 took 404 s with a loop_w residual of 7.9e-4 FS. At tt, revision ffe57e4 with
 trtol = 14 took 447 s and 472 s for xin = +0.95 and the trim polarity case, on a busy machine
-(``make overload-check``). The eight-worker figures of the final clean-clone run are in
-section 4.
+(``make overload-check``).
+
+The clean-clone ``.ci/run`` of revision 9dc54ab, with the quieter OTA1 of section 1.21 and eight
+workers busy for the whole run, gives the figures below for the modulator bench. The agreement
+bench's own whole-modulator run took 424 s, 470 s and 413 s of wall time at tt, ss_cold and
+ff_hot in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, input
+     - Points per cycle
+     - Analysis time (s)
+   * - tt, +0.25
+     - 147.4
+     - 495
+   * - tt, -0.5
+     - 148.0
+     - 532
+   * - ss_cold, +0.25
+     - 147.4
+     - 582
+   * - ss_cold, -0.5
+     - 148.1
+     - 581
+   * - ff_hot, +0.25
+     - 148.5
+     - 493
+   * - ff_hot, -0.5
+     - 148.7
+     - 440
+   * - tt, short, code 127
+     - 146.9
+     - 430
+
+Every whole-modulator run is within the 600 s of one ngspice thread, at under half the 330
+points a cycle that the plan allows, so the run-time fix of the design review is met, after two
+recorded attempts (device bypass, then the step control).
 
 4. Sign-off wall time
 =====================

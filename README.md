@@ -10,11 +10,13 @@ loop-filter numerator and the delayed quantization error ahead of the quantizer,
 NTF(z) = (1 - z^-1)^3/(1 - 1.6z^-1 + 0.7z^-2).
 
 Every block is built as transistors. OTA1, its CMFB, the two bootstrapped input switches and
-the capacitor array caps_int1 are drawn (layout/), and every bench that holds them simulates them as extracted;
-the other blocks are simulated from their schematics. The whole modulator converts DC inputs at
-every corner in CI, and every transistor row of the specification is met at tt, ss_cold and
-ff_hot (the whole-modulator run time of the design review is still over its 600 s). The behavioural model, the calibration logic with its flow, and the datasheet come next
-and are listed in `signoff/pending`.
+the capacitor array caps_int1 are drawn (layout/), and every bench that holds them simulates them
+as extracted; the other blocks are simulated from their schematics. A behavioural model (model/)
+carries the SNDR, dynamic-range, calibration and agreement rows on parameters that block
+simulations measure at each corner, and the start-up calibration logic (rtl/) has a cocotb
+testbench around the model, an Icarus reset test and an OpenROAD flow. Every row of the
+specification is met at tt, ss_cold and ff_hot; the stretch rows on SNDR (78 dB) and power
+(150 uW) are not. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -36,52 +38,41 @@ and are listed in `signoff/pending`.
 
 ## 2. Results
 
-The figures below come from one `signoff run signoff/hazel.toml -j 2` of revision 3f3f941 in a
-clean clone (SIGNOFF OPEN, 4160 s of wall time on two workers), with the benches named in
-`signoff/hazel.toml`. In every bench OTA1, its CMFB, the bootstrapped input switches and
-caps_int1 are simulated as extracted from the drawn core (Magic, capacitance only), and the
-other blocks from their transistor schematics with junction areas and estimated wire loads;
-signoff's figure labels say "schematic" for the whole configuration, and its notes name the
-blocks that stay schematic. The sampled rows use the kit's mismatch models at tt with 8 fixed
-seeds. No figure comes from the model yet.
+The figures below come from one clean-clone run of `.ci/run` at revision 9dc54ab (`signoff run
+signoff/hazel.toml -j 8`, every spec item met, 1954 s of spec time); the run at revision
+3bc9f03, whose configuration only adds two rows on the final trim code, is named in
+doc/datasheet.rst with the full table of every row. In every transistor bench OTA1, its CMFB, the
+input switches and caps_int1 are simulated as extracted from the drawn core (Magic,
+capacitance only), and the other blocks from their schematics with junction areas and estimated
+wire loads; signoff's labels say "schematic" for the whole configuration. The model rows run
+the behavioural model on the parameters that the model bench measures at the same corner; OTA
+noise in it is an estimate from .noise. Sampled rows use the kit's mismatch models with 8 fixed
+seeds.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
+| Row | Source | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| conversion, error at xin = +0.25 (FS) | within 0.02 | +0.0000 | +0.0000 | +0.0002 | met |
-| conversion, error at xin = -0.5 (FS) | within 0.02 | -0.0004 | -0.0001 | -0.0004 | met |
-| conversion_typical (FS) | within 0.02 | +0.0000, -0.0004 | | | met |
-| power at xin = +0.25 (uW) | at most 250 | 101.7 | | | met (stretch 150 met) |
-| settling error after 800 ns (%) | at most 0.1 | 0.0060 | 0.0044 | 0.0063 | met |
-| startup, time to a valid bitstream (us) | at most 50 | 10.1 | 17.9 | 10.1 | met |
-| ota1_stability, differential phase margin (deg) | at least 60 | 83.4 | 86.5 | 82.6 | met |
-| ota1_cm_stability, common-mode phase margin (deg) | at least 45 | 83.7 | 83.2 | 84.3 | met |
-| ota2_stability (deg) | at least 60 | 82.8 | 83.7 | 82.1 | met |
-| ota2_cm_stability (deg) | at least 45 | 65.2 | 63.6 | 66.0 | met |
-| ota1_dc_gain over +-0.45 V a side (dB) | at least 66 | 72.7 | 73.0 | 70.8 | met |
-| ota1_dc_gain_low_supply, ff_hot at 1.62 V (dB) | at least 66 | | | 67.2 | met |
-| ota2_stability_low_supply, ff_hot at 1.62 V (deg) | at least 60 | | | 82.4 | met |
-| ota1 and ota2 tail headroom, V_SD - V_DSAT (V) | at least 0.1 | 0.717, 0.758 | 0.347, 0.387 | 1.070, 1.111 | met |
-| summer_response, impulse deviation | at most 0.05 | 0.0025 | 0.0048 | 0.0083 | met |
-| trim_lsb, input-referred step (uV) | 281.25 to 343.75 | 299.5 | 309.6 | 288.2 | met |
-| trim_code64, second difference (mV) | within 1 | -0.087 | -0.089 | -0.102 | met |
-| loop_w_recurrence, rms residual (FS) | at most 0.02 | 6.9e-4, 7.0e-4 | 6.3e-4, 6.5e-4 | 1.0e-3, 7.9e-4 | met |
-| loop_v_recurrence, rms residual (FS) | at most 0.02 | 5.3e-4, 6.2e-4 | 0.0045, 0.0052 | 0.0047, 0.0053 | met |
-| trim_polarity, mean with short, xin = -0.5, code 127 (FS) | 0.0146 to 0.0346 | 0.0236 | | | met |
-| tgate_ron, worst over 0.4 V to 1.2 V (kohm) | at most 6.7 | 0.963 | 3.41 | 0.529 | met |
-| tgate_small_ron (kohm) | at most 40 | 4.33 | 16.8 | 2.26 | met |
-| nswitch_ron (kohm) | at most 6.7 | 1.82 | 5.24 | 1.26 | met |
-| bootstrap_ron, extracted switch (kohm) | at most 10 | 0.271 | 0.312 | 0.250 | met |
-| comparator_decision, slack at 1 mV overdrive (ns) | at least 0 | 13.8 | 20.1 | 11.0 | met |
-| offset_sampled, integrator1 offset at code 64 (mV) | within 12 | 8 samples: -5.94 to +9.27 | | | met |
-| comparator_threshold, worse comparator (mV) | within 20 | 8 samples: -6.00 to +7.00 | | | met |
-| trim_lsb_sampled (uV) | 281.25 to 343.75 | 8 samples: 298.5 to 300.0 | | | met |
-| sndr, dynamic_range, offset_calibrated, model_agreement, logic, flow | as locked | | | | pending, not built |
+| sndr, SNDR at -6 dBFS (dB) | model | at least 74 | 75.43 | 76.93 | 74.43 |
+| dynamic_range (dB) | model | at least 80 | 81.49 | 82.93 | 80.49 |
+| offset_calibrated, worst of 8 samples (mV) | model, offset from transistors | within 0.5 | -0.29 to -0.03 over the 24 samples | | |
+| conversion, error at xin = +0.25 and -0.5 (FS) | transistors | within 0.02 | -0.0001, -0.0004 | 0.0000, -0.0002 | -0.0002, -0.0004 |
+| settling after 800 ns (%) | transistors | at most 0.1 | 0.029 | 0.017 | 0.025 |
+| power (uW) | transistors | at most 250 | 156.7 | | |
+| ota1_stability, ota1_cm_stability (deg) | transistors | 60, 45 | 79.9, 84.7 | 81.6, 85.0 | 79.2, 84.5 |
+| ota2_stability, ota2_cm_stability (deg) | transistors | 60, 45 | 82.8, 65.2 | 83.7, 63.6 | 82.1, 66.0 |
+| startup (us) | transistors | at most 50 | 16.0 | 16.0 | 16.0 |
+| model_agreement (FS) | model against transistors, xin = -0.5 | within 0.01 | 0.0000 | -0.0001 | -0.0001 |
+| logic_bench, logic_reset (count) | RTL | 0 | 0, 0 | | |
+| flow_violations, setup and hold slack (ns) | routed logic, slow and fast, 5 % derate | 0, at least 0 | 0, 762.1, 0.229 | | |
+| ota1_dc_gain over +-0.45 V a side (dB) | transistors | at least 66 | 73.5 | 73.7 | 72.0 (67.3 at 1.62 V) |
+| trim_lsb (uV), trim_code64 (mV) | transistors | 281.25 to 343.75, within 1 | 298.1, -0.84 | 309.5, -0.80 | 295.0, -0.87 |
+| loop_w and loop_v residuals, worst (FS) | transistors | at most 0.02 | 0.0010, 0.0005 | 0.0008, 0.0052 | 0.0012, 0.0051 |
 
-Where a cell holds two figures, they are for xin = +0.25 and -0.5 (or OTA1 and OTA2). The
-modulator runs at xin = +0.25 and -0.5 are the same runs for the conversion, power and
-recurrence rows. The planted fault (the summer's d pair on its own side) was caught in the same
-run (impulse error 1.75 to 1.83 against 0.05). The loop residuals include the numerical noise of
-the bench's device bypass (design notes, run time).
+The stretch rows read 74.43 dB at worst against 78 dB (sndr_stretch) and 156.7 uW against
+150 uW (power_stretch); they gate nothing. Every other row of the project's own (switch
+resistances, tail headroom, summer response, trim polarity, the sampled offset, threshold and
+trim step) is met at every corner, and datasheet section 5 lists them. The four planted faults
+(the summer's d pair on its own side, the SAR decision's sign, OTA1's NMOS cascodes on cmfb in
+the layout script, one hold unit on the wrong side of caps_int1) are caught by their rows.
 
 The drawn core (doc/core.png, made by `make picture`) is judged by `signoff run
 signoff/hazel_core.toml` of kind analog: DRC zero and an LVS match for every drawn block, and its
@@ -118,14 +109,21 @@ Other targets, none of them run by CI:
 | `make bench BENCH=settling CORNER=ss_cold` | one bench at one corner while designing |
 | `make short-check` | the recorded calibration-short check (design review, recorded runs) |
 | `make crossings` | each block's shortest bench at four crossings of the specification's ranges (design notes, range crossings) |
+| `make overload-check` | the whole modulator at xin = 0.95, past the maximum stable amplitude (design review, recorded runs) |
+| `make model-sweep PARAMS=...` | the model's DC sweep from -1.0 to +1.0 FS and its sine sweep, with the MSA, on a parameters file of the model bench (default: nominal) |
+| `make model-plots PARAMS=...` | doc/plots/spectrum.png and doc/plots/sndr_amplitude.png from the model |
+| `make plots RUN=... REVISION=...` | doc/plots/transient.png and doc/plots/calibration.png from a sign-off run folder |
+| `make datasheet RUN=... REVISION=...` | doc/datasheet_results.rst, the datasheet's results table, from a sign-off run folder |
 
 The project needs these tools on the machine, none of which it installs itself: `signoff` (the
-sign-off command), ngspice 45, Magic (the drawing and, inside signoff, the extraction), KLayout
-for the picture, and the SKY130 kit under `$PDK_ROOT` (sky130A with sky130_fd_sc_hd).
-`.ci/run` installs the Python packages of `requirements.txt`, and make and patch from Debian if
-they are missing, and fails if a tool is missing. The last line of `signoff run` is its verdict,
-and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`.
+sign-off command), ngspice 45, Magic (the drawing and, inside signoff, the extraction), Icarus
+Verilog (iverilog and vvp), Yosys with its built-in read_slang, OpenROAD with the stock
+OpenROAD-flow-scripts under `$FLOW_HOME` (platform sky130hd), KLayout for the picture, and the
+SKY130 kit under `$PDK_ROOT` (sky130A with sky130_fd_sc_hd). `.ci/run` installs the Python
+packages of `requirements.txt` (numpy, pytest, matplotlib and cocotb, from PyPI), and make and
+patch from Debian if they are missing, and fails if a tool is missing. The last line of `signoff
+run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed stands in `signoff/pending`.
 
 ## 4. Repository
 
@@ -134,7 +132,10 @@ and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fai
 | `circuits/` | one SPICE subcircuit per block, and the levels integrator1, summer, quantizer and hazel_modulator |
 | `layout/` | the Magic Tcl script of the drawn core (caps_int1, bootstrap_switch, ota1, cmfb) and the picture script |
 | `benches/` | plain ngspice decks, one per bench of the configurations, and benches/crossings.toml for `make crossings` |
-| `hazel/` | measurement code of the benches (sinc2 mean, settling, start-up, loop residuals, gain, offset) |
+| `hazel/` | measurement code of the benches, the model, calibration, agreement, logic and flow bench commands, the datasheet generator and plots |
+| `model/` | the behavioural model: parameters, the charge-form loop, SNDR and DR, the trim search, sweeps and plots |
+| `rtl/` | the calibration logic in SystemVerilog (hazel_cal) |
+| `flow/` | the OpenROAD flow script of the logic, its constraints and hooks |
 | `signoff/` | the sign-off configurations (hazel.toml of kind models, hazel_core.toml of kind analog), the locked limits and the pending list |
-| `tests/` | pytest tests, test cases and planted faults |
-| `doc/` | design review, design notes and the picture of the drawn core |
+| `tests/` | pytest tests, test cases, the cocotb bench and the Icarus reset test (tests/logic/), and planted faults |
+| `doc/` | datasheet, design review, design notes, the picture of the drawn core and the plots |

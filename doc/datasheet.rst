@@ -42,20 +42,23 @@ The main figures are listed below. Each measured figure names the run that made 
      - 1.62 V to 1.98 V, -40 C to 85 C
      - design
    * - Power at 1.8 V, 27 C, typical
-     - 101.7 uW
-     - transistors, sign-off run of revision 4f7ba34
+     - 156.7 uW
+     - transistors, sign-off run of revision 3bc9f03
    * - Start-up calibration
      - 14,336 cycles, 28.0 ms at 512 kHz
      - RTL
    * - Maximum stable amplitude
      - 0.80 FS DC, -1.5 dBFS sine
      - model on the parameters of each corner, ``make model-sweep`` (design review, recorded runs)
-   * - SNDR at -6 dBFS, quantization and kT/C only
-     - 77.0 dB
-     - model at ideal parameters, ``make model-plots`` at revision f4695de
-
-The SNDR above is not the specification's row, which needs the model fed by extracted integrator
-parameters (section 6).
+   * - SNDR at -6 dBFS, 4 kHz band, worst corner
+     - 74.43 dB (ff_hot)
+     - model on the parameters measured at each corner, sign-off run of revision 3bc9f03
+   * - Dynamic range, worst corner
+     - 80.49 dB (ff_hot)
+     - model, sign-off run of revision 3bc9f03
+   * - Input-referred offset after calibration
+     - -0.29 mV to -0.03 mV over 24 mismatch samples
+     - model with the offset of each transistor sample, sign-off run of revision 3bc9f03
 
 2. Functions and pins
 =====================
@@ -236,7 +239,7 @@ run of model.loop at revision 273b6d4.
 =======
 
 The drawn blocks have the areas below, from ``signoff run signoff/hazel_core.toml`` of revision
-d154c8c (the run of revision 4f7ba34 gives the same).
+3bc9f03.
 
 .. list-table::
    :header-rows: 1
@@ -252,12 +255,12 @@ d154c8c (the run of revision 4f7ba34 gives the same).
      - 472.4
    * - ota1 (OTA1)
      - 1
-     - 10,420
+     - 28,025
    * - cmfb (OTA1's CMFB)
      - 1
      - 1,464.5
 
-Together they take 34,656 um2. OTA2, the comparators, the trim DAC, the summer's capacitors, the
+Together they take 52,261 um2. OTA2, the comparators, the trim DAC, the summer's capacitors, the
 clock generator, the DAC decoder, the bias and the switches outside the drawn blocks are not drawn,
 so the area of the whole modulator is not known yet.
 
@@ -303,27 +306,36 @@ the flow rows the routed logic.
    :end-before: .. section: open items
 
 The transient below shows the whole modulator on transistors at tt and xin = +0.25, from cycle 20
-to cycle 60 of the modulator run of the sign-off run of revision 4f7ba34 (``make plots``). The
+to cycle 60 of the modulator run of the sign-off run of revision 4f7ba34, before OTA1 was made
+quieter (``make plots``). The
 decisions follow v/2 at the strobe against the thresholds of +-0.2 V.
 
 .. figure:: plots/transient.png
 
    OTA1 output w, OTA2 output v/2 and the decisions y, differential.
 
-The model's spectrum at -6 dBFS and its SNDR against the input amplitude, at ideal parameters, are
-in doc/plots/spectrum.png and doc/plots/sndr_amplitude.png (``make model-plots``).
+The model's spectrum at -6 dBFS and its SNDR against the input amplitude at ff_hot, the worst
+corner, are below (``make model-plots`` on the ff_hot parameters that the model bench measured in
+the sign-off run of revision 3bc9f03; its sine MSA there is -1.4 dBFS over 8 records).
+
+.. figure:: plots/spectrum.png
+
+   Model output spectrum at -6 dBFS, ff_hot.
+
+.. figure:: plots/sndr_amplitude.png
+
+   Model SNDR against input amplitude, ff_hot, with the MSA marked.
 
 6. Not met and not built
 ========================
 
-At revision ffe57e4 the model, calibration and agreement benches are not in the sign-off
-configuration, so the rows sndr, dynamic_range, offset_calibrated and model_agreement, and the
-stretch rows sndr_stretch and offset_uncalibrated, have no figure. The planted OTA1 gain fault that
-the model row must catch waits for the model bench. The whole-modulator transient takes longer than
-the 600 s of one ngspice thread at tt and ss_cold (design notes, run time), and a CMFB that senses
-one output twice is caught only at ss_cold. Only OTA1, its CMFB, the input switches and caps_int1
-are drawn, and the routed logic is not placed with them. The on-chip input mux and the sinc3
-decimator are later work.
+Every row of the specification is met in the sign-off run of revision 3bc9f03. The stretch rows
+are not: SNDR reaches 74.43 dB at ff_hot against 78 dB, and power is 156.7 uW against 150 uW,
+because OTA1 was doubled to lower its noise (design notes, section 1.21). The margins of the
+sndr and dynamic_range rows at ff_hot are 0.43 dB and 0.49 dB. A CMFB that senses one output
+twice is caught only at ss_cold. Only OTA1, its CMFB, the input switches and caps_int1 are drawn,
+and the routed logic is not placed with them. The on-chip input mux and the sinc3 decimator are
+later work.
 
 .. include:: datasheet_results.rst
    :start-after: .. section: open items

@@ -617,6 +617,12 @@ made in a clone of the same tree committed before the commit message was reworde
 files are those of revision 3f3f941. The eight-worker wall time of this revision is that of
 the final clean-clone ``.ci/run``, which the closing note of the issue records.
 
+The clean-clone ``.ci/run`` of revision 3bc9f03, with the model, calibration, agreement, logic
+and flow benches, took 52 minutes of wall time on eight workers (spec 2177 s, faults 797 s, the
+drawn-core configuration about 2.5 minutes) and 300 CPU-minutes. That is over the 30 minutes that
+the specification aims at. The 24 calibration runs (about 2.6 minutes each), the three agreement
+runs (11 to 12 minutes each) and the OTA1 fault's three model-bench runs take most of it.
+
 5. Planted faults
 =================
 
@@ -631,6 +637,13 @@ outn. That slip is caught at one corner only, and it is not the planted fault.
 The planted layout fault types one Ch1 unit of the n side as ch1p in caps_int1's unit plan, so
 Ch1 p gets four units and Ch1 n two. The drawn-core configuration rebuilds the layout with the
 patch applied (make layout) and LVS catches it.
+
+The planted logic fault flips the sign of the search's bit decision in rtl/hazel_cal.sv. By hand
+on a copy at revision 45ce220 the logic bench counted 40 failures, every search running to code 0
+or 127, and the row logic_bench catches it. The planted model fault ties OTA1's NMOS cascode gates
+to cmfb in the layout script (section 1.22) and is caught by row sndr. In the clean-clone
+``.ci/run`` of revision 3bc9f03 the three faults of signoff/hazel.toml were caught in 797 s and
+the layout fault of signoff/hazel_core.toml in 5 s.
 
 6. Mismatch in the kit's models
 ===============================

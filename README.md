@@ -38,10 +38,10 @@ specification is met at tt, ss_cold and ff_hot; the stretch rows on SNDR (78 dB)
 
 ## 2. Results
 
-The figures below come from one clean-clone run of `.ci/run` at revision 9dc54ab (`signoff run
-signoff/hazel.toml -j 8`, every spec item met, 1954 s of spec time); the run at revision
-3bc9f03, whose configuration only adds two rows on the final trim code, is named in
-doc/datasheet.rst with the full table of every row. In every transistor bench OTA1, its CMFB, the
+The figures below come from one clean-clone run of `.ci/run` at revision 3bc9f03 with an empty
+HOME (`signoff run signoff/hazel.toml -j 8`, SIGNOFF PASS, 39 of 39 spec items and 3 of 3
+faults, 52 minutes of wall time in all); doc/datasheet.rst lists every row from the same run.
+In every transistor bench OTA1, its CMFB, the
 input switches and caps_int1 are simulated as extracted from the drawn core (Magic,
 capacitance only), and the other blocks from their schematics with junction areas and estimated
 wire loads; signoff's labels say "schematic" for the whole configuration. The model rows run
@@ -53,7 +53,7 @@ seeds.
 |---|---|---|---|---|---|
 | sndr, SNDR at -6 dBFS (dB) | model | at least 74 | 75.43 | 76.93 | 74.43 |
 | dynamic_range (dB) | model | at least 80 | 81.49 | 82.93 | 80.49 |
-| offset_calibrated, worst of 8 samples (mV) | model, offset from transistors | within 0.5 | -0.29 to -0.03 over the 24 samples | | |
+| offset_calibrated, 8 samples a corner (mV) | model, offset from transistors | within 0.5 | -0.29 to -0.03 over the 24 samples (final codes 53 to 74) | | |
 | conversion, error at xin = +0.25 and -0.5 (FS) | transistors | within 0.02 | -0.0001, -0.0004 | 0.0000, -0.0002 | -0.0002, -0.0004 |
 | settling after 800 ns (%) | transistors | at most 0.1 | 0.029 | 0.017 | 0.025 |
 | power (uW) | transistors | at most 250 | 156.7 | | |
@@ -76,15 +76,14 @@ the layout script, one hold unit on the wrong side of caps_int1) are caught by t
 
 The drawn core (doc/core.png, made by `make picture`) is judged by `signoff run
 signoff/hazel_core.toml` of kind analog: DRC zero and an LVS match for every drawn block, and its
-rows on each block alone, extracted. Figures from one run of revision d154c8c in a clean clone
-(SIGNOFF PASS, 92 s), which the later revisions do not touch:
+rows on each block alone, extracted. Figures from the same run (SIGNOFF PASS, 130 s of spec time):
 
 | Drawn block | Area (um2) | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | caps_int1 | 21827 | hold_match, Ch1, Ch2a, Ch2b minus CI (fF) | within 1.5 | -0.15 | -0.16 | -0.15 |
 | bootstrap_switch (each of two) | 472.4 | input_switch_ron, 0.4 V to 1.2 V (ohm) | at most 500 | 266 | 315 | 255 |
-| ota1 | 10420 | ota1_dc_gain, closed through CI (dB) | at least 66 | 72.7 | 73.0 | 70.8 |
-| cmfb | 1464.5 | cmfb_common_mode (V) | 0.78 to 0.85 | 0.808 | 0.806 | 0.810 |
+| ota1 | 28025 | ota1_dc_gain, closed through CI (dB) | at least 66 | 73.5 | 73.7 | 72.0 |
+| cmfb | 1464.5 | cmfb_common_mode (V) | 0.78 to 0.85 | 0.812 | 0.804 | 0.820 |
 
 The layout fault (one Ch1 unit of the n side drawn on the p side, a patch to the layout script) is
 caught by LVS in the same run.
@@ -99,6 +98,10 @@ Two commands do all the set-up on a fresh machine with the tools below:
 |---|---|
 | `make` | draws the core, then the whole modulator at the typical corner (`signoff sim` of the modulator bench) |
 | `make test` | what CI runs: the pytest suite, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+
+The clean-clone `.ci/run` of revision 3bc9f03 took 52 minutes on eight workers (spec 2177 s,
+faults 797 s, of which the OTA1 fault's three model-bench runs take most), which is over the
+30 minutes that the specification aims at for CI.
 
 Other targets, none of them run by CI:
 

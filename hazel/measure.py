@@ -6,12 +6,14 @@ import math
 
 import numpy as np
 
+from model import decimator
+from model.decimator import DECIMATION, DecimatorError
+
 # Loop constants
 FS         = 0.8       # full scale, V differential
 G          = 2.0 / 3   # Cs / CI
 C_BRANCH   = 0.4       # OTA2 branch on w[n]
 D_BRANCH   = -0.3      # OTA2 branch on w[n-1]
-DECIMATION = 128
 VCM        = 0.8
 VCMI       = 0.45
 
@@ -143,17 +145,11 @@ def ternary(yp, yn, vdd):
     return yp_high.astype(int) - yn_high.astype(int)
 
 
-def sinc2_weights(decimation=DECIMATION):
-    stage = np.ones(decimation)
-    return np.convolve(stage, stage) / decimation**2
-
-
 def sinc2_mean(y, decimation=DECIMATION):
-    y = np.asarray(y, dtype=float)
-    weights = sinc2_weights(decimation)
-    if y.size < weights.size:
-        raise MeasureError(f"sinc2 needs {weights.size} samples, record has {y.size}")
-    return float(np.dot(weights, y[-weights.size:]))
+    try:
+        return decimator.sinc2_mean(y, decimation)
+    except DecimatorError as error:
+        raise MeasureError(str(error)) from None
 
 
 # ----------------------------------------------------------------------------

@@ -4,7 +4,6 @@
 
 import argparse
 import os
-import subprocess
 import sys
 
 import matplotlib
@@ -14,9 +13,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from hazel import measure  # noqa: E402
-from hazel.measure import FS, MeasureError  # noqa: E402
+from hazel.measure import MeasureError  # noqa: E402
 from model import calibration, parameters  # noqa: E402
 from model.loop import TRIM_CENTRE  # noqa: E402
+from model.revision import revision  # noqa: E402
 
 SIZE_IN = (6.0, 5.0)
 DPI     = 100
@@ -31,14 +31,6 @@ THRESHOLD_V   = 0.2     # comparator thresholds on v/2
 # Extremes of the offset_sampled row at tt, 8 samples, sign-off run of revision 4f7ba34
 OFFSETS_MV     = (9.3, -5.9)
 CALIBRATED_MV  = 0.5
-
-
-def revision():
-    try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                              text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
 
 
 def save(figure, path, command, stamp):

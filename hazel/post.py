@@ -155,7 +155,6 @@ def offset(bench, name="offset.dat"):
 
 BENCHES = {
     "modulator":      modulator,
-    "offset":         offset,
     "settling":       settling,
     "startup":        startup,
     "summer_impulse": summer_impulse,

@@ -6,7 +6,7 @@ import dataclasses
 
 import numpy as np
 
-from hazel import measure
+from model import decimator
 from model.loop import F_CLOCK, SEED_CAPACITORS, SEED_NOISE, TRIM_CENTRE, Modulator
 
 BITS         = 7
@@ -38,7 +38,7 @@ class Search:
 
 def sinc2_integer_weights(stage=STAGE_CYCLES):
     # Integer taps of two cascaded boxcars, as the logic accumulates them
-    return np.rint(measure.sinc2_weights(stage) * stage**2).astype(np.int64)
+    return np.rint(decimator.sinc2_weights(stage) * stage**2).astype(np.int64)
 
 
 def search(params, seed=SEED_NOISE, capacitor_seed=SEED_CAPACITORS, ktc=True):

@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from hazel import measure
+from model import decimator
 from model.loop import F_CLOCK, SEED_NOISE, TRIM_CENTRE, Modulator
 
 # Record
@@ -145,4 +145,4 @@ def sinc2_dc(params, x_fs, cycles=DC_CYCLES, trim_code=TRIM_CENTRE, seed=SEED_NO
     """Sinc2 mean over the last 256 cycles, decimated by 128, as post.py reads the transistors."""
     modulator = Modulator(params, seed=seed, ktc=ktc)
     y = modulator.run(np.full(cycles, float(x_fs)), trim_code)
-    return measure.sinc2_mean(y[-256:]), modulator
+    return decimator.sinc2_mean(y[-256:]), modulator

@@ -4,15 +4,15 @@
 
 import argparse
 import os
-import subprocess
 import sys
 
 import numpy as np
 
-from hazel import measure
+from model import decimator
 from model import figures
 from model.loop import SEED_NOISE, Modulator
 from model.parameters import ParameterError, load
+from model.revision import revision
 
 DC_STEPS      = 50                     # 0.02 FS a step, -1.0 to +1.0 FS
 DC_CYCLES     = 4096
@@ -31,7 +31,7 @@ def dc_sweep(params, cycles=DC_CYCLES, seed=SEED_NOISE):
     for x in np.round(np.arange(-DC_STEPS, DC_STEPS + 1) / DC_STEPS, 2).tolist():
         modulator = Modulator(params, seed=seed)
         y = modulator.run(np.full(cycles, x))
-        mean = measure.sinc2_mean(y[-256:])
+        mean = decimator.sinc2_mean(y[-256:])
         rows.append({"x_fs": x, "mean_fs": mean, "error_fs": mean - x,
                      "w_peak_v": modulator.w_peak, "clipped": modulator.clipped})
     return rows
@@ -69,14 +69,6 @@ def sine_msa(params, levels=MSA_DBFS, records=SWEEP_RECORDS):
 # ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
-
-def revision():
-    try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                              text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-
 
 def report(source, dc_rows, sine_rows, msa_dc, msa_sine):
     lines = [f"# Model sweeps of {source}, revision {revision()}, python -m model.sweep {source}",

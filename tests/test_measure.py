@@ -10,6 +10,8 @@ import pytest
 from hazel import measure
 from hazel.measure import MeasureError
 from ideal_loop import ideal_loop
+from model import decimator
+from model.decimator import DecimatorError
 
 CASES = Path(__file__).parent / "cases"
 
@@ -127,7 +129,7 @@ def test_ternary_rejects(yp, yn):
 
 
 def test_sinc2_weights_triangular():
-    weights = measure.sinc2_weights(128)
+    weights = decimator.sinc2_weights(128)
     assert weights.size == 255
     assert weights.sum() == pytest.approx(1.0)
     assert weights[127] * 128**2 == pytest.approx(128)
@@ -165,6 +167,8 @@ def test_sinc2_mean_of_first_order_modulator(u):
 def test_sinc2_mean_too_short():
     with pytest.raises(MeasureError):
         measure.sinc2_mean(np.zeros(254))
+    with pytest.raises(DecimatorError):
+        decimator.sinc2_mean(np.zeros(254))
     assert measure.sinc2_mean(np.ones(7), decimation=4) == pytest.approx(1.0)
 
 

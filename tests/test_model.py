@@ -2,6 +2,7 @@
 # test_model.py           Known-answer tests of the behavioural model
 # ============================================================================
 
+import ast
 import json
 import math
 from pathlib import Path
@@ -9,9 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hazel import measure
 from ideal_loop import ideal_loop
-from model import calibration, figures, sweep
+from model import calibration, decimator, figures, sweep
 from model.loop import BOLTZMANN, KELVIN, GainCurve, ModelError, Modulator, flicker_block
 from model.parameters import FS, ParameterError, Parameters, ideal, load, offset_factor
 
@@ -120,7 +120,7 @@ def test_clip_above_the_msa_and_clear_recovers():
     model.clear()
     y = model.run(np.full(600, 0.5))
     assert model.clipped == 0
-    assert measure.sinc2_mean(y[-256:]) == pytest.approx(0.5, abs=2e-3)
+    assert decimator.sinc2_mean(y[-256:]) == pytest.approx(0.5, abs=2e-3)
 
 
 def test_no_clip_at_half_scale():
@@ -262,7 +262,7 @@ def test_trim_polarity_and_step():
 def test_sinc2_dc_reuses_the_bench_mean():
     mean, model = figures.sinc2_dc(ideal(), 0.25, ktc=False)
     y = Modulator(ideal(), ktc=False).run(np.full(figures.DC_CYCLES, 0.25))
-    assert mean == measure.sinc2_mean(y[-256:])
+    assert mean == decimator.sinc2_mean(y[-256:])
     assert mean == pytest.approx(0.25, abs=1e-3)
 
 
@@ -406,3 +406,20 @@ def test_garbled_and_absent_files_raise(tmp_path):
 def test_sweep_command_fails_on_a_garbled_file(capsys):
     assert sweep.main([str(CASES / "model_garbled.json"), "--out", "/nonexistent"]) == 1
     assert "not JSON" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Package boundary
+# ----------------------------------------------------------------------------
+
+def test_model_imports_nothing_of_the_measurement_package():
+    for path in sorted((Path(__file__).parent.parent / "model").glob("*.py")):
+        tree = ast.parse(path.read_text())
+        for node in ast.walk(tree):
+            if isinstance(node, ast.Import):
+                names = [alias.name for alias in node.names]
+            elif isinstance(node, ast.ImportFrom):
+                names = [node.module or ""]
+            else:
+                continue
+            assert not any(name.split(".")[0] == "hazel" for name in names), f"{path.name}: {names}"

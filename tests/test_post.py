@@ -13,6 +13,7 @@ import numpy as np
 import pytest
 
 from hazel import post
+from hazel.measure import MeasureError
 from ideal_loop import ideal_loop as full_ideal_loop
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -368,21 +369,27 @@ def test_trim_step_failures(tmp_path, monkeypatch, capsys):
 # offset
 # ----------------------------------------------------------------------------
 
+# The calibration bench reads its four records through post.offset, and no bench runs it alone.
 @pytest.mark.parametrize("d2", [-3.1e-3, 2.4e-3])
-def test_offset_input_referred(tmp_path, monkeypatch, capsys, d2):
-    write_wrdata(tmp_path / "offset.dat", trim_record(d2))
-    status, figures, _ = run_post("offset", tmp_path, monkeypatch, capsys)
-    assert status == 0
+def test_offset_input_referred(tmp_path, d2):
+    write_wrdata(tmp_path / "offset_pos.dat", trim_record(d2))
+    figures = post.offset(post.Bench(tmp_path, VDD), "offset_pos.dat")
     assert figures["d2w_mv"] == pytest.approx(d2 * 1e3, abs=1e-5)
     assert figures["offset_mv"] == pytest.approx(d2 / G * 1e3, abs=1e-5)
 
 
-def test_offset_failures(tmp_path, monkeypatch, capsys):
+def test_offset_failures(tmp_path):
+    bench = post.Bench(tmp_path, VDD)
+    with pytest.raises(MeasureError, match="offset_pos.dat"):
+        post.offset(bench, "offset_pos.dat")
+    write_wrdata(tmp_path / "offset_pos.dat", trim_record(1e-3, count=8))
+    with pytest.raises(MeasureError, match="too few"):
+        post.offset(bench, "offset_pos.dat")
+    (tmp_path / "offset_pos.dat").write_text("time clk wp wn\n0 0 0.8\n")
+    with pytest.raises(MeasureError):
+        post.offset(bench, "offset_pos.dat")
+
+
+def test_offset_is_no_bench_of_its_own(tmp_path, monkeypatch, capsys):
     status, _, error = run_post("offset", tmp_path, monkeypatch, capsys)
-    assert status != 0 and "offset.dat" in error
-    write_wrdata(tmp_path / "offset.dat", trim_record(1e-3, count=8))
-    status, _, error = run_post("offset", tmp_path, monkeypatch, capsys)
-    assert status != 0 and "too few" in error
-    (tmp_path / "offset.dat").write_text("time clk wp wn\n0 0 0.8\n")
-    status, _, error = run_post("offset", tmp_path, monkeypatch, capsys)
-    assert status != 0
+    assert status == 2 and "usage" in error

@@ -103,7 +103,7 @@ model-plots:
 # ----------------------------------------------------------------------------
 
 # results tables and figures from a sign-off run, e.g. make datasheet RUN=../clone REVISION=4f7ba34
-.PHONY: datasheet plots run-given
+.PHONY: datasheet plots run-given run-time
 
 run-given:
 	@test -n "$(RUN)" -a -n "$(REVISION)" || { echo "give the run's project root and revision: RUN=... REVISION=..."; exit 1; }
@@ -114,3 +114,8 @@ datasheet: run-given
 # committed figures in doc/plots
 plots: run-given
 	$(PYTHON) -m hazel.plots $(RUN) $(REVISION) --out doc/plots
+
+# seconds of every run folder of a sign-off run, e.g. make run-time RUN=../clone/build/signoff/hazel
+run-time:
+	@test -n "$(RUN)" || { echo "give a signoff out folder: RUN=..."; exit 1; }
+	$(PYTHON) -m hazel.run_time $(RUN)

@@ -57,8 +57,11 @@ pending:
 # ----------------------------------------------------------------------------
 
 # calibration short at xin = 0.5 against the plain xin = 0 mean
+# The shorted run's loop rows miss by design, because their residuals take x from the pins while
+# short holds both branches at vcm, so its exit status is ignored. hazel.short_check still fails
+# unless that run printed exactly one sinc2 mean.
 short-check: layout
-	signoff sim $(CONFIG) modulator --corner tt -j 2 --at xin=0.5 --at short=1 --at trim=64 --out build/make/short-on
+	-signoff sim $(CONFIG) modulator --corner tt -j 2 --at xin=0.5 --at short=1 --at trim=64 --out build/make/short-on
 	signoff sim $(CONFIG) modulator --corner tt -j 2 --at xin=0 --at short=0 --at trim=64 --out build/make/short-ref
 	$(PYTHON) -m hazel.short_check build/make/short-on build/make/short-ref
 

@@ -84,10 +84,15 @@ Cyn yn 0 10f
 * Device bypass skips the model evaluation of a device whose terminals have not moved. It cut
 * the analysis time by about a quarter at ff_hot and raised the loop_w residual from 4.0e-4 FS
 * to 1.0e-3 FS of numerical noise, against the row's 0.02 (design notes, run time).
-* trtol at twice its default loosens the truncation-error step control, which rejected about a
-* quarter of all time points. It cut the iterations at ss_cold by 29 % and left the sinc2 mean,
-* power and loop residuals where they were (design notes, run time).
-.options bypass=1 trtol=14
+* trtol at three times its default and chgtol at ten times its default loosen the
+* truncation-error step control, which rejected about a quarter of all time points. The larger
+* charge floor keeps the small gate and wiring charges from setting the step. At ss_cold and
+* xin = +0.25 the pair cut the Newton iterations by 46 % and the rejected points from 26 % to
+* 16 %, and moved the sinc2 mean by one sinc2 step (6.1e-5 FS), the power by 0.003 % and the
+* loop residuals by 2e-5 FS. Short runs at tt, with abstol and vntol also loosened, showed a
+* decision that the DAC did not follow at trtol = 30 with chgtol = 1e-13 and at chgtol = 1e-12
+* with trtol = 14, so each setting keeps a margin below those.
+.options bypass=1 trtol=20 chgtol=1e-13
 .tran {period/8} {tstop} 0 {period/32} uic
 
 .control

@@ -78,7 +78,13 @@ Xdut vdd 0 inp inn vrefp vrefn vcm vcmi ibias clk
 Cyp yp 0 10f
 Cyn yn 0 10f
 
-.tran 10n {tstop} uic
+* The step is held to period/32, as in the modulator bench, for the edge order of the fs/2
+* enable against ph2. Without a limit of its own the run held its step to the 10 ns print step.
+* Device bypass, trtol and chgtol are the modulator bench's, for the same reasons. Together they
+* cut the accepted points at tt from 17,041 to 3,906 and the Newton iterations from 87,703 to
+* 28,220, and the start-up time stayed at 15.98 us.
+.options bypass=1 trtol=20 chgtol=1e-13
+.tran {period/8} {tstop} 0 {period/32} uic
 
 .control
 save clk yp yn vdd xdut.wp xdut.wn xdut.op xdut.on xdut.xint.s1p xdut.xint.s1n
@@ -93,6 +99,7 @@ let s1n = v(xdut.xint.s1n)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat vddn clk yp yn wp wn op on s1p s1n
+rusage everything
 .endc
 
 .end

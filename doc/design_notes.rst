@@ -420,6 +420,96 @@ the lowest OTA1 gain, also at ff_hot_low_supply, are kept as rows at ff_hot with
 The trim step comes within 1.6 % of its lower limit at the two low-capacitance, low-supply or
 cold crossings, mostly because of the extraction count of section 1.10.
 
+The target was run again at revision bc06ad2, on the doubled OTA1 of section 1.21, in a checkout
+of that revision on one to two workers while other runs shared the machine (``make crossings``,
+41 minutes of wall time). The figures are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (unit)
+     - ss_cold_high_supply
+     - ff_hot_low_supply
+     - ss_cold_passives_low
+     - ff_hot_passives_high
+   * - tgate_ron (kohm)
+     - 0.962
+     - 0.997
+     - 3.41
+     - 0.529
+   * - tgate_small_ron (kohm)
+     - 4.60
+     - 4.29
+     - 16.8
+     - 2.26
+   * - nswitch_ron (kohm)
+     - 1.25
+     - 2.78
+     - 5.24
+     - 1.26
+   * - bootstrap_ron (kohm)
+     - 0.208
+     - 0.347
+     - 0.350
+     - 0.239
+   * - ota1_tail_headroom, ota2_tail_headroom (V)
+     - 0.704, 0.744
+     - 0.713, 0.754
+     - 0.347, 0.387
+     - 1.070, 1.111
+   * - ota1_dc_gain (dB)
+     - 75.4
+     - 67.3
+     - 73.7
+     - 71.8
+   * - ota1_stability, ota1_cm_stability (deg)
+     - 79.8, 84.8
+     - 79.3, 84.6
+     - 80.4, 85.2
+     - 80.0, 84.3
+   * - ota2_stability, ota2_cm_stability (deg)
+     - 83.0, 64.4
+     - 82.4, 66.1
+     - 82.4, 64.5
+     - 83.3, 65.1
+   * - settling (%)
+     - 0.0092
+     - 5.22 (missed)
+     - 0.0020
+     - 0.123 (missed)
+   * - trim_lsb (uV), trim_code64 (mV)
+     - 309.7, -0.61
+     - 294.2, -1.00 (missed)
+     - 285.4, -1.37 (missed)
+     - 309.7, -0.48
+   * - summer_response
+     - 0.0048
+     - 0.0082
+     - 0.0080
+     - 0.0048
+   * - comparator_decision, slack (ns)
+     - 18.4
+     - 9.9
+     - 10.6
+     - 20.1
+   * - startup (us)
+     - 12.1
+     - 17.9
+     - 17.9
+     - 12.1
+
+Three figures miss at two crossings, and all three come from the doubled OTA1. At ff transistors,
+85 C and 1.62 V the settling bench steps its input while OTA1's output common mode is still coming
+down from the supply, where the CMFB left it after power-up: it reads about 1.0 V at the step
+against 0.8 V, so the upper output reaches 1.14 V of the 1.62 V supply and settles over microseconds
+rather than nanoseconds (5.22 %). With resistors and capacitors high at ff, 85 C and 1.98 V the
+common mode is settled, but the larger capacitors slow the differential settling to 0.123 % at
+800 ns, where it reaches 0.1 % after about 900 ns. The integrator's offset at the code that injects
+nothing (trim_code64) is the systematic offset of the redrawn OTA1 of finding G5 in the design
+review, and it passes 1 mV at the two low-supply crossings (-1.00 mV and -1.37 mV). The three misses
+stand in the pending list until the OTA1 redesign of the noise and mismatch budget, which must
+meet them at these crossings.
+
 3. Run time
 ===========
 

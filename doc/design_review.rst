@@ -187,6 +187,13 @@ at xin = 0 also gave 0.0000 FS, so the difference is within the 0.001 FS that th
 for. Both runs use the same deck as the modulator bench. The finding's calibration part (pins at
 +0.5 FS and -0.9 FS during the search) waits for the calibration bench.
 
+The check was run again at revision bc06ad2, on the doubled OTA1. The shorted run at xin = +0.5
+gave a sinc2 mean of -0.00049 FS and the plain run at xin = 0 gave -0.00043 FS, a difference of
+-6.1e-5 FS, one step of the sinc2. The target stopped after the shorted run, because ``signoff
+sim`` exits non-zero when that run's loop rows miss (their residuals take x from the pins, which
+short disconnects). The reference run and the comparison were then run with the target's own
+commands, and the target now goes on past the shorted run's exit status.
+
 The model sweep of R7 was run with ``make model-sweep`` on the parameters that the model bench
 measured at each corner (model-bench runs of revisions d1e7ad4 and 764cf08): DC inputs from -1.0
 to +1.0 FS in 0.02 FS steps and sines up to 0 dBFS. The loop stays bounded, with OTA1 never at its

@@ -9,8 +9,10 @@ Hazel-Sigma quantizer thresholds and decision time
 .include ../circuits/quantizer.spice
 
 .param period=1.953125u tfirst=2u
-.param span=0.03 ramp=60
+.param span=0.03 ramp=10
 .param thh=0.2 thl=-0.2 overdrive=1m
+.param highfrom={thh - span} highto={thh + span}
+.param lowfrom={thl - span}  lowto={thl + span}
 .param ta={tfirst + 4*period}
 .param tb={ta + (ramp + 2)*period}
 .param tend={tb + (ramp + 2)*period}
@@ -54,12 +56,13 @@ Rclear clear 0 1k
 * Differential input on OTA2's outputs
 * ----------------------------------------------------------------------------
 
-* mode 1 ramps through each threshold in turn, 1 mV a cycle. mode 2 holds each input
-* 20 mV on the far side of a threshold for one cycle and then steps it to the overdrive
-* past the threshold measured in mode 1.
+* mode 1 ramps through each threshold in turn, first over +-30 mV at 6 mV a cycle and then
+* over a window around the first flip at 1 mV a cycle. mode 2 holds each input 20 mV on the
+* far side of a threshold for one cycle and then steps it to the overdrive past the
+* threshold measured in mode 1.
 .param mode=1
-Vramp ramp 0 PWL(0 0 {ta} {thh - span} {ta + ramp*period} {thh + span}
-+ {tb} {thl - span} {tb + ramp*period} {thl + span} {tend} {thl + span})
+Vramp ramp 0 PWL(0 0 {ta} {highfrom} {ta + ramp*period} {highto}
++ {tb} {lowfrom} {tb + ramp*period} {lowto} {tend} {lowto})
 Vsteps steps 0 PWL(0 0
 + {tstep}            {thh - 0.02}        {tstep + 2n}            {thh + overdrive}
 + {tstep + 2*period} {thh + overdrive}   {tstep + 2*period + 2n} {thh + 0.02}
@@ -90,15 +93,56 @@ Xdec  yp ypb yn ynb ph1 ph1b ph2 ph2b
 Cyp   yp 0 10f
 Cyn   yn 0 10f
 
-.tran 20n {tend} uic
+* The coarse ramp only brackets each threshold, so it runs at a 200 ns step limit. The fine
+* windows and the decisions keep 20 ns. At 200 ns a threshold moved across a strobe by 1 mV,
+* and at 100 ns the strobe to phase 2 gap moved by 0.45 ns.
+.tran 20n {tend} 0 200n uic
 
 .control
 save vd strobe yp yn ph2 vdd
+
+* The fine window lies on the grid of a single 1 mV a cycle ramp from 30 mV below each
+* threshold, the clock in the same phase, so each strobe sees the input that ramp would
+* give it. It opens 10 mV below the coarse flip, 6 mV for the coarse step and 4 cycles of
+* settled history, and its last strobe is 1 to 2 mV above the coarse flip.
+let step = 1m
+let coarse = 6m
+let window = 13
+let ta = 2u + 4*1.953125u
+let tb = ta + 12*1.953125u
+
+* coarse flips
 run
 let half = 0.5*v(vdd)[length(time) - 1]
-let step = 2*0.03/60
-let ta = 2u + 4*1.953125u
-let tb = ta + 62*1.953125u
+meas tran c_high when v(yp)=$&half rise=1 from=$&ta
+meas tran c_low when v(yn)=$&half fall=1 from=$&tb
+meas tran cvd_high find v(vd) at=$&c_high
+meas tran cvd_low find v(vd) at=$&c_low
+let high_from = 0.17 + step*floor((cvd_high - coarse - 4*step - 0.17)/step)
+let low_from = -0.23 + step*floor((cvd_low - coarse - 4*step + 0.23)/step)
+let high_to = high_from + window*step
+let low_to = low_from + window*step
+let coarse_high_mv = 1e3*(cvd_high - 0.2)
+let coarse_low_mv = 1e3*(cvd_low + 0.2)
+echo "coarse_high_mv = $&coarse_high_mv"
+echo "coarse_low_mv = $&coarse_low_mv"
+
+* fine windows
+alterparam ramp=$&window
+alterparam highfrom=$&high_from
+alterparam highto=$&high_to
+alterparam lowfrom=$&low_from
+alterparam lowto=$&low_to
+reset
+let tb = ta + (window + 2)*1.953125u
+let tend = tb + (window + 2)*1.953125u
+set fine_a = $&ta
+set fine_b = $&tb
+tran 20n $&tend uic
+let half = 0.5*v(vdd)[length(time) - 1]
+let step = 1m
+let ta = $fine_a
+let tb = $fine_b
 
 * thresholds from the first flip of each comparator, the input half a step back
 meas tran t_high when v(yp)=$&half rise=1 from=$&ta
@@ -113,9 +157,17 @@ let threshold_error_mv = error_high_mv
 if abs(error_low_mv) > abs(error_high_mv)
   let threshold_error_mv = error_low_mv
 end
-echo "threshold_high_mv = $&error_high_mv"
-echo "threshold_low_mv = $&error_low_mv"
-echo "threshold_error_mv = $&threshold_error_mv"
+
+* A flip in a window's first two cycles means that the window may have opened above its
+* threshold, so the run prints an error and no thresholds.
+let early = (t_high lt ta + 2*1.953125u) + (t_low lt tb + 2*1.953125u)
+if early > 0
+  echo "error: a fine window opened within two cycles of its flip"
+else
+  echo "threshold_high_mv = $&error_high_mv"
+  echo "threshold_low_mv = $&error_low_mv"
+  echo "threshold_error_mv = $&threshold_error_mv"
+end
 
 * decisions 1 mV past the measured thresholds
 alterparam mode=2

@@ -21,9 +21,9 @@ OTA1 incremental DC gain over the output swing
 * Every node starts discharged (uic) and the CMFB is clocked throughout. The differential output
 * and input are read once a cycle, late in phase 1, so the switching ripple drops out of the
 * increments.
-.param tstart  = 80u
-.param tsettle = 380u
-.param tend    = 1.38m
+.param tstart  = 60u
+.param tsettle = 149.53125u
+.param tend    = 1149.53125u
 
 Vdd    vdd   0     pwl(0 0 5u {vdd})
 Ib     vdd   ibx   2u
@@ -69,7 +69,9 @@ Cln    outn  vcmi  250f
 * as it does in the integrator. Read open, the switched refresh capacitors load each output like
 * about 9 Mohm, a load that the integrator never sees at the end of a phase. The servo drives
 * the gates through 10 Mohm, and the gain is read against the gate difference. The target moves
-* to -1.05 V, then ramps to +1.05 V over 1 ms.
+* to -1.05 V, then ramps to +1.05 V over 1 ms. The start-up has settled by 60 us. tsettle is
+* a whole number of cycles after the first read, so every read falls at one point of the
+* clock and of the ramp.
 Vtgt   tgt   0     pwl(0 0 {tstart} 0 {tsettle} -1.05 {tend} 1.05)
 Bsrv   vi    0     v = 0.5*tanh(4*(v(tgt)-v(outp)+v(outn)))
 Einp   inpx  0     value = {v(vcmi)+0.5*v(vi)}
@@ -78,7 +80,9 @@ Rinp   inpx  inp   10Meg
 Rinn   innx  inn   10Meg
 
 .control
-tran 1953.125n 1.38m 950n 50n uic
+* 50 ns step limit. At 200 ns the run takes a fifth fewer points, but gain_min moves by
+* 0.3 dB at 1.62 V, since it is the lowest of single-cycle increments.
+tran 1953.125n 1149.53125u 950n 50n uic
 let vod = v(outp)-v(outn)
 let vcmo = 0.5*(v(outp)+v(outn))
 let vin = v(inp)-v(inn)

@@ -89,6 +89,18 @@ def expand(path, cells, seen):
     return lines
 
 
+def deck_param(path, name):
+    # A plain value that the deck's own .param lines give name, such as tsettle = 150.3125u
+    pattern = re.compile(rf"(?<![\w.]){re.escape(name)}\s*=\s*(\S+)", re.IGNORECASE)
+    found = []
+    for line in read_text(path).splitlines():
+        if PARAM.match(line):
+            found.extend(pattern.findall(line))
+    if len(found) != 1:
+        raise BlockError(f"{path}: {name} is set {len(found)} times, expected once")
+    return spice_value(found[0])
+
+
 def set_params(lines, overrides):
     left = dict(overrides)
     result = []

@@ -80,6 +80,26 @@ def test_deck_partly_extracted_file_fails(deck_tree):
         blocks.build_deck(template, "/run/header.spice", netlist)
 
 
+def test_deck_param_reads_plain_value(tmp_path):
+    deck = write(tmp_path / "ramp.sp", "Title\n.param tstart  = 60u\n.param tsettle = 150.3125u\n"
+                 "* tsettle = 9 in a comment\nV1 a 0 pwl(0 0 {tsettle} 1)\n.end\n")
+    assert blocks.deck_param(deck, "tsettle") == pytest.approx(150.3125e-6, rel=1e-12)
+    assert blocks.deck_param(deck, "tstart") == pytest.approx(60e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["Title\n.param tend = 1m\n", "Title\n.param tsettle = 1m tsettle = 2m\n",
+                                  "Title\n.param tsettle = {tstart + 1u}\n", "Title\n.param tsettle = 1.5q\n"])
+def test_deck_param_missing_repeated_or_garbled_fails(tmp_path, text):
+    deck = write(tmp_path / "ramp.sp", text)
+    with pytest.raises(BlockError):
+        blocks.deck_param(deck, "tsettle")
+
+
+def test_deck_param_missing_deck_fails(tmp_path):
+    with pytest.raises(BlockError):
+        blocks.deck_param(str(tmp_path / "absent.sp"), "tsettle")
+
+
 # ----------------------------------------------------------------------------
 # Printed figures
 # ----------------------------------------------------------------------------

@@ -18,10 +18,12 @@ Hazel-Sigma OTA1 and OTA2 incremental DC gain over the swing
 * ----------------------------------------------------------------------------
 
 * The method of the ota1_gain bench, with the target ramped past OTA1's output limit. Both
-* amplifiers are read once a cycle, late in phase 1.
-.param tstart  = 80u
-.param tsettle = 330u
-.param tend    = 1.23m
+* amplifiers are read once a cycle, late in phase 1. The start-up has settled to microvolts by
+* 60 us. tsettle is a whole number of cycles after the first read, so every read falls at one
+* point of the clock and of the ramp, and hazel.bench_model reads from tsettle on.
+.param tstart  = 60u
+.param tsettle = 150.3125u
+.param tend    = 1050.3125u
 
 Vdd    vdd   0     pwl(0 0 5u {vdd})
 Ib1    vdd   ibx1  2u
@@ -90,7 +92,9 @@ Rinn2  innx2 inn2  10Meg
 
 .control
 save outp1 outn1 inp1 inn1 outp2 outn2 inp2 inn2
-tran 1953.125n 1.23m 950n 50n uic
+* 50 ns step limit. At 200 ns the run takes a fifth fewer points, but the gain curve moves
+* by up to 2 % a point, and the model's sndr by 0.2 dB.
+tran 1953.125n 1050.3125u 950n 50n uic
 let vod1 = v(outp1)-v(outn1)
 let vid1 = v(inp1)-v(inn1)
 let vod2 = v(outp2)-v(outn2)

@@ -23,10 +23,10 @@ SEED_COMPARATOR = 1
 # um2, as a sign-off mismatch sample applies it (the project's design notes, section 6)
 MIM_MISMATCH = 4.7e-3
 
-GAIN_DECK      = os.path.join(blocks.BENCHES, "ota_gain.sp")
-GAIN_READ_FROM = "tsettle" # the gain deck's ramp starts here
-OTA2_SPAN_V    = 0.4       # OTA2 output swing that its gain is read over, differential
-UNIT_INSTANCE  = "XU11"    # one caps_int1 unit
+GAIN_DECK     = os.path.join(blocks.BENCHES, "ota_gain.sp")
+RAMP_START    = "tsettle" # the gain deck's parameter where its ramp starts
+OTA2_SPAN_V   = 0.4       # OTA2 output swing that its gain is read over, differential
+UNIT_INSTANCE = "XU11"    # one caps_int1 unit
 
 # The trim_step deck lets ngspice take 5 ns steps throughout. Held to 20 ns it read the same
 # step within 0.01 % at tt (299.52 uV against 299.50 uV) in about a quarter of the time.
@@ -68,7 +68,7 @@ class Corner:
 def amplifiers(corner):
     corner.run(GAIN_DECK, "ota_gain")
     data = corner.data("ota_gain.dat", ["time", "vod1", "vid1", "vod2", "vid2"])
-    ramp = data["time"] >= blocks.deck_param(GAIN_DECK, GAIN_READ_FROM)
+    ramp = data["time"] >= blocks.deck_param(GAIN_DECK, RAMP_START)
     curve, clip = blocks.gain_curve(data["vod1"][ramp], data["vid1"][ramp])
     curve2, _ = blocks.gain_curve(data["vod2"][ramp], data["vid2"][ramp], span=OTA2_SPAN_V)
 

@@ -92,6 +92,8 @@ Xsum  inp inn wp wn op on vcm vcmi vrefp vrefn
 +     d1p d1pb d1n d1nb d1z d1zb
 +     vbp vbpc vbnc vbn vdd 0 summer
 
+* The step is held to 5 ns with default tolerances. A 50 ns step moved one tt sample's offset by
+* 0.4 mV, and trtol = 20 moved both ff_hot samples' by 0.3 mV (design notes, run time).
 .tran 5n {tstop} uic
 
 .control

@@ -91,6 +91,8 @@ Xsum  inp inn wp wn op on vcm vcmi vrefp vrefn
 +     d1p d1pb d1n d1nb d1z d1zb
 +     vbp vbpc vbnc vbn vdd 0 summer
 
+* The step is held to 5 ns with default tolerances. Steps of 10 ns to 50 ns, or trtol = 20,
+* moved the code-64 second difference at tt by up to 0.07 mV (design notes, run time).
 .tran 5n {tstop} uic
 
 .control

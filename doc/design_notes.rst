@@ -601,6 +601,65 @@ Every whole-modulator run is within the 600 s of one ngspice thread, at under ha
 points a cycle that the plan allows, so the run-time fix of the design review is met, after two
 recorded attempts (device bypass, then the step control).
 
+The offset deck, which the calibration bench runs four times for each mismatch sample, and the
+trim_step deck hold ngspice to 5 ns steps. In a calibration run at tt 70 % of the time points were
+those steps and the rest came at the clock edges, where the clock generator's gates forced steps
+down to 0.006 ns. Single runs on one tt sample (revision bc06ad2, two runs side by side on a busy
+machine) gave the figures below against the 5 ns deck, which read the sample's offset at -1.493 mV
+and its trim step at 297.51 uV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Newton iterations
+     - CPU time (s)
+     - Offset, +0.5 FS (mV)
+     - Trim step (uV)
+   * - step 20 ns
+     - 81,022
+     - 114
+     - -1.482
+     - 297.43
+   * - step 20 ns, trtol = 14
+     - 58,004
+     - 88
+     - -1.479
+     - 297.41
+   * - step 20 ns, trtol = 14, bypass
+     - 57,441
+     - 72
+     - -2.309
+     - 311.08
+   * - step 50 ns, trtol = 40
+     - 26,370
+     - 42
+     - -1.479
+     - 296.83
+   * - step 50 ns, trtol = 20, chgtol = 1e-13
+     - 28,563
+     - 61
+     - -1.476
+     - 297.51
+
+Device bypass moved the offset by 0.8 mV. The longer steps looked harmless on that sample but not
+on others. With the step held to 50 ns, trtol = 20 and chgtol = 1e-13, sample 4 of the eight at tt
+read 0.041 mV against 0.449 mV and 300.75 uV against 298.33 uV. At 5 ns with trtol = 20 and chgtol
+= 1e-13, sample 8 moved by 0.10 mV, though each option alone moved it by 0.02 mV or less. At 5 ns
+with trtol = 20 alone the eight samples at tt moved by 0.06 mV at most and their trim steps by 0.5
+uV at most, but the two samples at ff_hot read -0.207 mV against -0.502 mV and 2.067 mV against
+1.770 mV (signoff sim of the calibration bench, eight samples at tt and two at ss_cold and ff_hot,
+against the same decks without the option).
+
+In the trim_step deck at tt, steps of 10 ns, 20 ns and 50 ns moved the code-64 second difference
+from -0.841 mV to between -0.770 mV and -0.818 mV, against a tenth of its row's margin of 0.013 mV,
+because the common mode of w took another course after the clear. At 5 ns, trtol = 20 moved it by
+0.023 mV at tt and 0.013 mV at ff_hot (signoff sim of trim_step at the three corners). A run with
+reltol = 1e-4 read -0.841 mV and 298.14 uV, and one with the step held to 4 ns read -0.842 mV, so
+the 5 ns figures are the settled ones and both decks keep their 5 ns step and default tolerances.
+Both figures read the first cycles after the clear, where the step control changes the course that
+the loop takes.
+
 4. Sign-off wall time
 =====================
 

@@ -35,6 +35,12 @@ def test_deck_takes_cells_from_the_netlist_and_levels_from_circuits():
     assert "alterparam xin=-0.9" in deck and "alterparam trim=127" in deck and "alterparam trim=0" in deck
 
 
+def test_deck_keeps_the_5_ns_step():
+    deck = bench.build_deck(offset_deck(), "/root", "h", "n", bench.cases()).splitlines()
+    assert ".tran 5n {tstop} uic" in deck
+    assert not any(line.startswith(".option") for line in deck)
+
+
 def test_every_case_runs_with_short_at_both_pins():
     runs = bench.cases()
     assert ("offset_pos", 0.5, 64) in runs

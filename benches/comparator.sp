@@ -52,6 +52,10 @@ Rvclk clk_src clk 100
 Rshort short 0 1k
 Rclear clear 0 1k
 
+* A mismatch sample skips the decision run, because the decision row is judged at the
+* nominal run alone.
+Vsampled sampled 0 {MC_MM_SWITCH}
+
 * ----------------------------------------------------------------------------
 * Differential input on OTA2's outputs
 * ----------------------------------------------------------------------------
@@ -99,7 +103,7 @@ Cyn   yn 0 10f
 .tran 20n {tend} 0 200n uic
 
 .control
-save vd strobe yp yn ph2 vdd
+save vd strobe yp yn ph2 vdd sampled
 
 * The fine window lies on the grid of a single 1 mV a cycle ramp from 30 mV below each
 * threshold, the clock in the same phase, so each strobe sees the input that ramp would
@@ -169,37 +173,40 @@ else
   echo "threshold_error_mv = $&threshold_error_mv"
 end
 
-* decisions 1 mV past the measured thresholds
-alterparam mode=2
-alterparam thh=$&threshold_high
-alterparam thl=$&threshold_low
-reset
-tran 20n 31.296875u uic
-let half = 0.5*v(vdd)[length(time) - 1]
-let ts = 2u + 4*1.953125u
-meas tran s1 when v(strobe)=$&half rise=1 from=$&ts
-meas tran q1 when v(yp)=$&half rise=1 from=$&s1
-let ts = ts + 3*1.953125u
-meas tran s2 when v(strobe)=$&half rise=1 from=$&ts
-meas tran q2 when v(yp)=$&half fall=1 from=$&s2
-let ts = ts + 3*1.953125u
-meas tran s3 when v(strobe)=$&half rise=1 from=$&ts
-meas tran q3 when v(yn)=$&half rise=1 from=$&s3
-let ts = ts + 3*1.953125u
-meas tran s4 when v(strobe)=$&half rise=1 from=$&ts
-meas tran q4 when v(yn)=$&half fall=1 from=$&s4
-meas tran g1 when v(ph2)=$&half rise=1 from=$&s1
-let decision = vector(4)
-let decision[0] = q1 - s1
-let decision[1] = q2 - s2
-let decision[2] = q3 - s3
-let decision[3] = q4 - s4
-let decision_ns = 1e9*vecmax(decision)
-let gap_ns = 1e9*(g1 - s1)
-let slack_ns = gap_ns - decision_ns
-echo "decision_ns = $&decision_ns"
-echo "strobe_to_phase2_ns = $&gap_ns"
-echo "decision_slack_ns = $&slack_ns"
+* decisions 1 mV past the measured thresholds, nominal run only
+let mismatch = v(sampled)[length(time) - 1]
+if mismatch lt 0.5
+  alterparam mode=2
+  alterparam thh=$&threshold_high
+  alterparam thl=$&threshold_low
+  reset
+  tran 20n 31.296875u uic
+  let half = 0.5*v(vdd)[length(time) - 1]
+  let ts = 2u + 4*1.953125u
+  meas tran s1 when v(strobe)=$&half rise=1 from=$&ts
+  meas tran q1 when v(yp)=$&half rise=1 from=$&s1
+  let ts = ts + 3*1.953125u
+  meas tran s2 when v(strobe)=$&half rise=1 from=$&ts
+  meas tran q2 when v(yp)=$&half fall=1 from=$&s2
+  let ts = ts + 3*1.953125u
+  meas tran s3 when v(strobe)=$&half rise=1 from=$&ts
+  meas tran q3 when v(yn)=$&half rise=1 from=$&s3
+  let ts = ts + 3*1.953125u
+  meas tran s4 when v(strobe)=$&half rise=1 from=$&ts
+  meas tran q4 when v(yn)=$&half fall=1 from=$&s4
+  meas tran g1 when v(ph2)=$&half rise=1 from=$&s1
+  let decision = vector(4)
+  let decision[0] = q1 - s1
+  let decision[1] = q2 - s2
+  let decision[2] = q3 - s3
+  let decision[3] = q4 - s4
+  let decision_ns = 1e9*vecmax(decision)
+  let gap_ns = 1e9*(g1 - s1)
+  let slack_ns = gap_ns - decision_ns
+  echo "decision_ns = $&decision_ns"
+  echo "strobe_to_phase2_ns = $&gap_ns"
+  echo "decision_slack_ns = $&slack_ns"
+end
 .endc
 
 .end

@@ -10,7 +10,9 @@ Hazel-Sigma trim injection at codes 0, 64 and 127
 .include ../circuits/summer.spice
 
 .param period=1.953125u tfirst=2u trim=64
-.param tstop={tfirst + 11.5*period}
+* The figures read w at the end of phase 1 of cycles 4 to 9, so the record stops just past the
+* clock edge that starts cycle 10, the first time at which cycle 9 counts as complete.
+.param tstop={tfirst + 10*period + 5n}
 
 * ----------------------------------------------------------------------------
 * Supplies and references

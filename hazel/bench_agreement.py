@@ -17,15 +17,11 @@ from model.parameters import Parameters, ParameterError
 XIN        = -0.5
 CLEAR_EDGES = 4       # clock edges that the modulator deck holds under clear
 
-# At code 64 the trim injects nothing, so its step does not bear on the mean, and the
-# design value stands in for it.
-TRIM_LSB_DESIGN_V = 20e-3 / 64
-
 
 def block_parameters(corner):
     # The transistor run has no device noise and no mismatch, so the model gets neither, and
     # the comparators are read with the kit's mismatch off.
-    parameters = {"temp_c": corner.temp_c, "cap_sigma": 0.0, "trim_lsb_v": TRIM_LSB_DESIGN_V}
+    parameters = {"temp_c": corner.temp_c, "cap_sigma": 0.0, "trim_lsb_v": bench_model.TRIM_LSB_DESIGN_V}
     values, _ = bench_model.amplifiers(corner)
     parameters.update(values)
     values, _ = bench_model.noise(corner)

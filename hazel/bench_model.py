@@ -9,7 +9,7 @@ import sys
 import time
 
 import model.figures
-from hazel import blocks, post
+from hazel import blocks
 from hazel.blocks import BlockError
 from hazel.measure import MeasureError
 from model.figures import FigureError
@@ -28,9 +28,10 @@ RAMP_START    = "tsettle" # the gain deck's parameter where its ramp starts
 OTA2_SPAN_V   = 0.4       # OTA2 output swing that its gain is read over, differential
 UNIT_INSTANCE = "XU11"    # one caps_int1 unit
 
-# The trim_step deck lets ngspice take 5 ns steps throughout. Held to 20 ns it read the same
-# step within 0.01 % at tt (299.52 uV against 299.50 uV) in about a quarter of the time.
-TRIM_STEP_LIMIT = {".tran 5n {tstop} uic": ".tran 5n {tstop} 0 20n uic"}
+# SNDR and DR are taken at code 64, where the trim injects nothing, so the trim step bears on
+# neither and the design value stands in for it. The calibration bench measures the step of
+# every mismatch sample.
+TRIM_LSB_DESIGN_V = 20e-3 / 64
 
 
 class Corner:
@@ -139,13 +140,6 @@ def capacitors(corner):
     return parameters
 
 
-def trim(corner):
-    corner.run(os.path.join(blocks.ROOT, "benches", "trim_step.sp"), "trim_step",
-               replacements=TRIM_STEP_LIMIT)
-    figures = post.trim_step(post.Bench(corner.directory, corner.vdd))
-    return {"trim_lsb_v": figures["trim_lsb_uv"] * 1e-6}, figures
-
-
 def comparators(corner, mismatch_seed):
     text = corner.run(os.path.join(blocks.ROOT, "benches", "comparator.sp"), "comparator",
                       mismatch_seed=mismatch_seed)
@@ -193,8 +187,7 @@ def main():
         parameters.update(values)
         figures.update(extra)
         parameters.update(capacitors(corner))
-        values, extra = trim(corner)
-        parameters.update(values)
+        parameters["trim_lsb_v"] = TRIM_LSB_DESIGN_V
         parameters.update(comparators(corner, SEED_COMPARATOR))
         figures.update(blocks.inband_noise(parameters, parameters["ota1_white_v2"],
                                            parameters["ota1_flicker_k"]))
@@ -212,6 +205,7 @@ def main():
 
     print("note: OTA noise is an estimate from .noise, because ngspice has no periodic noise analysis")
     print(f"note: comparator thresholds with the kit's mismatch on, seed {SEED_COMPARATOR}")
+    print("note: trim step at its design value, because code 64 injects nothing")
     print(f"note: parameters in {path}")
     print_figures(summary(parameters))
     print_figures({f"seconds_{name}": seconds for name, seconds in corner.times.items()})

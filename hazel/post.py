@@ -12,6 +12,7 @@ from hazel.measure import FS, G, MeasureError
 
 RECORD_BITS     = 256
 TRIM_SKIP_FIRST = 4
+TRIM_READ       = 6
 TRIM_CODES      = (0, 64, 127)
 SETTLE_READ     = 800e-9
 IMPULSE_IDEAL   = np.array([0.4, 0.5, 0.6, 0.7])
@@ -121,18 +122,20 @@ def summer_impulse(bench):
     return figures
 
 
+def mean_second_difference(bench, name):
+    # w at the end of phase 1 of cycles 4 to 9 after the first clock edge, whatever the record's length
+    data = bench.read(name, ["clk", "wp", "wn"])
+    t = data["time"]
+    rises, period = bench.cycles(data)
+    if rises.size < TRIM_SKIP_FIRST + TRIM_READ:
+        raise MeasureError(f"{name}: {rises.size} complete cycles, too few")
+    settle = measure.end_of_phase1(rises[TRIM_SKIP_FIRST:TRIM_SKIP_FIRST + TRIM_READ], period)
+    w = measure.sample(t, data["wp"], settle) - measure.sample(t, data["wn"], settle)
+    return float(np.mean(measure.second_difference(w)))
+
+
 def trim_step(bench):
-    d2 = {}
-    for code in TRIM_CODES:
-        data = bench.read(f"trim_{code}.dat", ["clk", "wp", "wn"])
-        t = data["time"]
-        rises, period = bench.cycles(data)
-        settle = measure.end_of_phase1(rises, period)
-        w = measure.sample(t, data["wp"], settle) - measure.sample(t, data["wn"], settle)
-        steps = measure.second_difference(w[TRIM_SKIP_FIRST:-1])
-        if steps.size < 2:
-            raise MeasureError(f"trim_{code}.dat: {rises.size} complete cycles, too few")
-        d2[code] = float(np.mean(steps))
+    d2 = {code: mean_second_difference(bench, f"trim_{code}.dat") for code in TRIM_CODES}
 
     figures = {f"d2w_code{code}_mv": d2[code] * 1e3 for code in TRIM_CODES}
     figures["trim_lsb_uv"] = (d2[127] - d2[0]) / 127 / G * 1e6
@@ -140,16 +143,7 @@ def trim_step(bench):
 
 
 def offset(bench, name="offset.dat"):
-    data = bench.read(name, ["clk", "wp", "wn"])
-    t = data["time"]
-    rises, period = bench.cycles(data)
-    settle = measure.end_of_phase1(rises, period)
-    w = measure.sample(t, data["wp"], settle) - measure.sample(t, data["wn"], settle)
-    steps = measure.second_difference(w[TRIM_SKIP_FIRST:-1])
-    if steps.size < 2:
-        raise MeasureError(f"{name}: {rises.size} complete cycles, too few")
-
-    d2w = float(np.mean(steps))
+    d2w = mean_second_difference(bench, name)
     return {"d2w_mv": d2w * 1e3, "offset_mv": d2w / G * 1e3}
 
 

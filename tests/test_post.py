@@ -336,10 +336,11 @@ def test_summer_impulse_needs_a_ramp(tmp_path, monkeypatch, capsys):
 # trim_step
 # ----------------------------------------------------------------------------
 
-def trim_record(d2, count=11):
+def trim_record(d2, count=11, last=0.9):
     n = np.arange(count)
     w = np.where(n >= 4, 0.02 + 0.5 * d2 * (n - 4) ** 2 - 0.001 * (n - 4), 0.0)
-    w[-1] = 0.9
+    if last is not None:
+        w[-1] = last
     return cycle_record(count, held={"wp": (0.8 + w / 2, 0.8 + w / 2 + 0.1), "wn": (0.8 - w / 2, 0.8)})
 
 
@@ -353,6 +354,18 @@ def test_trim_step(tmp_path, monkeypatch, capsys):
     assert figures["d2w_code64_mv"] == pytest.approx(0.2, abs=1e-5)
     assert figures["d2w_code127_mv"] == pytest.approx(13.1, abs=1e-5)
     assert figures["trim_lsb_uv"] == pytest.approx(26.4e-3 / 127 / G * 1e6, rel=1e-5)
+
+
+def test_trim_step_reads_cycles_4_to_9_of_any_long_enough_record(tmp_path, monkeypatch, capsys):
+    # The decks end after cycle 9; a longer record with a wild cycle 10 must give the same figure.
+    for code, d2 in {0: -13.3e-3, 64: -0.8e-3, 127: 13.1e-3}.items():
+        write_wrdata(tmp_path / f"trim_{code}.dat", trim_record(d2, count=10, last=None))
+    _, short, _ = run_post("trim_step", tmp_path, monkeypatch, capsys)
+    for code, d2 in {0: -13.3e-3, 64: -0.8e-3, 127: 13.1e-3}.items():
+        write_wrdata(tmp_path / f"trim_{code}.dat", trim_record(d2, count=11))
+    _, long, _ = run_post("trim_step", tmp_path, monkeypatch, capsys)
+    assert short == long
+    assert short["d2w_code64_mv"] == pytest.approx(-0.8, abs=1e-5)
 
 
 def test_trim_step_failures(tmp_path, monkeypatch, capsys):

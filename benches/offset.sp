@@ -94,9 +94,11 @@ Xsum  inp inn wp wn op on vcm vcmi vrefp vrefn
 +     d1p d1pb d1n d1nb d1z d1zb
 +     vbp vbpc vbnc vbn vdd 0 summer
 
-* The step is held to 5 ns with default tolerances. A 50 ns step moved one tt sample's offset by
-* 0.4 mV, and trtol = 20 moved both ff_hot samples' by 0.3 mV (design notes, run time).
-.tran 5n {tstop} uic
+* The step is held to 20 ns with default tolerances, which cut the calibration bench's CPU time
+* by 30 % against 5 ns and moved the 24 samples' offsets by 0.09 mV at most (ff_hot) and their
+* trim steps by 0.34 uV at most. A 50 ns step moved one tt sample's offset by 0.4 mV, and
+* trtol = 20 moved two ff_hot samples' by 0.3 mV (design notes, run time).
+.tran 5n {tstop} 0 20n uic
 
 .control
 save clk wp wn

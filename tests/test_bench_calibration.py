@@ -35,9 +35,9 @@ def test_deck_takes_cells_from_the_netlist_and_levels_from_circuits():
     assert "alterparam xin=-0.9" in deck and "alterparam trim=127" in deck and "alterparam trim=0" in deck
 
 
-def test_deck_keeps_the_5_ns_step():
+def test_deck_keeps_the_20_ns_step():
     deck = bench.build_deck(offset_deck(), "/root", "h", "n", bench.cases()).splitlines()
-    assert ".tran 5n {tstop} uic" in deck
+    assert ".tran 5n {tstop} 0 20n uic" in deck
     assert not any(line.startswith(".option") for line in deck)
 
 

@@ -746,9 +746,61 @@ from -0.841 mV to between -0.770 mV and -0.818 mV, against a tenth of its row's 
 because the common mode of w took another course after the clear. At 5 ns, trtol = 20 moved it by
 0.023 mV at tt and 0.013 mV at ff_hot (signoff sim of trim_step at the three corners). A run with
 reltol = 1e-4 read -0.841 mV and 298.14 uV, and one with the step held to 4 ns read -0.842 mV, so
-the 5 ns figures are the settled ones and both decks keep their 5 ns step and default tolerances.
-Both figures read the first cycles after the clear, where the step control changes the course that
-the loop takes.
+the 5 ns figures are the settled ones and the trim_step deck keeps its 5 ns step and default
+tolerances. Both figures read the first cycles after the clear, where the step control changes the
+course that the loop takes.
+
+The offset deck's step was then held to 20 ns with default tolerances, the setting of the table
+above that moved its sample least, and the calibration bench was run on all 24 samples both ways.
+The 5 ns figures at tt come from a run of the bench at revision bc06ad2, and those at ss_cold and
+ff_hot from a run of revision 3c58523 side by side with the 20 ns run on the same, fully loaded
+machine (signoff sim of the calibration bench with eight samples, four workers each). The two
+revisions read the same figures, as the next paragraph shows. The table below gives the largest
+change over each corner's eight samples, and each sampled row's figure before and after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Offset before trim, largest change (mV)
+     - 0.011
+     - 0.012
+     - 0.087
+   * - Trim step, largest change (uV)
+     - 0.08
+     - 0.10
+     - 0.34
+   * - offset_sampled, largest magnitude (mV)
+     - -3.011 to -3.015
+     - -2.831 to -2.829
+     - 3.147 to 3.168
+   * - trim_lsb_sampled, lowest (uV)
+     - 297.08 to 297.08
+     - 309.16 to 309.24
+     - 290.82 to 290.75
+   * - calibration_code_min, calibration_code_max
+     - 61, 74 to 61, 74
+     - 61, 73 to 61, 73
+     - 53, 73 to 53, 73
+   * - offset_calibrated, worst residual (mV)
+     - -0.294 to -0.292
+     - -0.278 to -0.285
+     - -0.282 to -0.275
+   * - Seconds a sample (run folders)
+     - 119 (20 ns only)
+     - 167 to 101
+     - 129 to 90
+
+Every row's figure moved by less than a tenth of its margin (0.02 mV for the residual, 0.9 mV for
+the offset and 0.95 uV for the trim step), so the offset deck now takes 20 ns steps. Two samples
+changed a final code, because their offsets sat within 0.01 mV of a code boundary: at tt sample 1
+the +0.5 FS search ended at 68 in place of 69 and at ff_hot sample 2 the -0.9 FS search at 57 in
+place of 58, each residual moving by one step. In the 5 ns runs the same two samples already ended
+at different codes for the two pin settings, because the pins move the sampled offset by up to
+0.016 mV of numerical noise.
 
 4. Sign-off wall time
 =====================

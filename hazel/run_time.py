@@ -34,14 +34,17 @@ def birth_time(path):
 
 
 def run_seconds(folder):
-    """Birth of the run's log to the last write in its folder, and the command's own parts."""
+    """Birth of the run's log to its last write, and the command's own parts.
+
+    A post script's time is left out, because signoff may run it long after the simulation.
+    """
     logs = [folder / name for name in LOGS if (folder / name).is_file()]
     if len(logs) != 1:
         raise RunTimeError(f"{folder}: expected one of {' or '.join(LOGS)}, found {len(logs)}")
     start = birth_time(logs[0])
-    end = max(path.stat().st_mtime for path in folder.iterdir() if path.is_file())
+    end = logs[0].stat().st_mtime
     if end < start:
-        raise RunTimeError(f"{folder}: last write before the log was made")
+        raise RunTimeError(f"{logs[0]}: last write before the log was made")
 
     parts = {}
     if logs[0].name == "command.log":

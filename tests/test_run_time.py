@@ -15,13 +15,14 @@ def make_run(root, bench, run, seconds, log="run.log", text="", spec="spec"):
     folder.mkdir(parents=True)
     (folder / log).write_text(text)
     start = run_time.birth_time(folder / log)
-    last = folder / "post.log"
-    last.write_text("")
-    os.utime(last, (start + seconds, start + seconds))
+    os.utime(folder / log, (start + seconds, start + seconds))
+    post = folder / "post.log"
+    post.write_text("")
+    os.utime(post, (start + seconds + 500, start + seconds + 500))
     return folder
 
 
-def test_seconds_from_log_birth_to_last_write(tmp_path):
+def test_seconds_from_log_birth_to_its_last_write_without_the_post(tmp_path):
     make_run(tmp_path, "settling", "tt", 40)
     make_run(tmp_path, "settling", "ss_cold", 90)
     make_run(tmp_path, "model", "tt", 250, log="command.log",

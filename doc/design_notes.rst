@@ -824,6 +824,130 @@ drawn-core configuration about 2.5 minutes) and 300 CPU-minutes. That is over th
 the specification aims at. The 24 calibration runs (about 2.6 minutes each), the three agreement
 runs (11 to 12 minutes each) and the OTA1 fault's three model-bench runs take most of it.
 
+4.1 Where the time goes
+-----------------------
+
+A CI run may take 120 minutes, and a later machine may have two cores, so the whole ``.ci/run``
+must stay within 150 CPU-minutes of user time. The table below gives, for each bench, its runs in
+one sign-off and their seconds, before and after the changes of this section. The figures before
+are single runs of revision bc06ad2 at tt (``signoff sim`` with three to five other runs on the
+machine) times the number of runs. The figures after are the sums over the run folders of the
+clean-clone ``.ci/run`` of revision d983785 on eight workers (``make run-time``), where every
+run shared the machine with seven others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Before, a run (s)
+     - Before, in all (min)
+     - After, a run (s)
+     - After, in all (min)
+   * - calibration
+     - 24
+     - 178
+     - 71.2
+     - 160
+     - 63.9
+   * - modulator
+     - 7
+     - 356 to 412
+     - 47.1
+     - 339
+     - 39.5
+   * - agreement
+     - 3
+     - 578
+     - 28.9
+     - 453
+     - 22.7
+   * - model, and the OTA1 fault's reruns
+     - 3 + 3
+     - 246
+     - 24.6
+     - 146, 118
+     - 13.2
+   * - trim_step
+     - 3
+     - 109
+     - 5.5
+     - 166
+     - 8.3
+   * - comparator (8 samples at tt, nominal at every corner)
+     - 11
+     - 57 to 72
+     - 12.1
+     - 38
+     - 7.0
+   * - ota1_gain
+     - 4
+     - 71 to 74
+     - 4.8
+     - 75
+     - 5.0
+   * - startup
+     - 3
+     - 165
+     - 8.3
+     - 58
+     - 2.9
+   * - settling, ota1_loop, ota2_loop, summer_impulse (and its fault), switches, ota_op
+     - 22
+     - 2 to 42
+     - 6.7
+     - 2 to 62
+     - 8.5
+   * - flow, logic (and its fault)
+     - 3
+     - 139, 18
+     - 2.9
+     - 187, 26, 20
+     - 3.9
+   * - drawn core (signoff/hazel_core.toml)
+     -
+     -
+     - 4.0
+     -
+     - 3.3
+
+The whole ``.ci/run`` of revision d983785 took 27 minutes 2 seconds of wall time and 10,261 s
+(171 CPU-minutes) of user time, with SIGNOFF PASS on both configurations (spec 1304 s and faults
+239 s for signoff/hazel.toml). The 288 CPU-minutes of revision bc06ad2 came from the clean-clone
+run recorded in section 4. Every run took longer in the full sign-off than alone: the calibration
+samples took 160 s against 90 s to 119 s with eight calibration runs on the machine, and the
+modulator runs 339 s against about 220 s with seven modulator runs side by side. So the sign-off
+is still 21 CPU-minutes over its bound, and the 150 CPU-minutes are not met yet.
+
+The changes, each with its figures before and after in section 3 or in the deck's comment:
+
+- The whole-modulator and start-up decks take trtol = 20 and chgtol = 1e-13, and the start-up
+  deck the modulator bench's period/32 step limit (section 3).
+- The offset and trim_step decks stop just after the clock edge that completes cycle 9, the
+  last cycle that their figures read, in place of 1.5 cycles later. The figures are the same to
+  the last digit (calibration samples 1 and 2 at tt, trim_step at tt).
+- The offset deck holds its step to 20 ns in place of 5 ns (section 3).
+- The comparator deck finds each threshold with a coarse ramp of 6 mV a cycle and measures it
+  with a fine one of 1 mV a cycle on the old ramp's grid, the coarse ramp at a 200 ns step limit,
+  and a mismatch sample skips the decision-time run, which only the nominal run's row reads. The
+  thresholds and the decision slack read the same to 0.0002 mV and 0.01 ns at the three corners.
+- The gain decks (benches/model/ota_gain.sp and benches/ota1_gain.sp) approach their ramps in
+  fewer whole cycles, so every read falls at the same clock phase and ramp value. The gain
+  figures and the model's SNDR and DR read the same to 0.0014 dB at the three corners.
+- The model bench no longer runs the trim_step deck. SNDR and DR are taken at code 64, where the
+  trim injects nothing, so the design step stands in, as in the agreement bench.
+
+Tried and not kept: a period/16 step limit in the modulator deck (4 % fewer Newton iterations),
+abstol = 1e-10 with vntol = 1e-5 on top of the kept options (2 % fewer on average, 2.5 % more at
+ss_cold, and the ff_hot error at +0.25 moved from -6.1e-5 FS to +3.7e-4 FS), a 200 ns step limit
+or a faster ramp in the gain decks and device bypass in them (sections of the deck comments), and
+the offset deck options of section 3. A 50 ns step in the offset deck with default tolerances
+(24 samples, revision f53495b with that one line changed) read ff_hot sample 4's offset at the
+-0.9 FS pins 2.16 mV off and its trim step 16.5 uV off, and saved no time that two runs side by
+side could show. In the model, SNDR at ff_hot moves by more than 0.04 dB for a
+1e-4 change of the gain curve or 0.01 mV of a threshold, so a bench that feeds the model can only
+change where its parameters stay the same.
+
 5. Planted faults
 =================
 

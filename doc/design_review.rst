@@ -177,6 +177,18 @@ The table below lists every finding with its failing case, severity, fix and cov
      - Row comparator_decision (slack of the decision at 1 mV overdrive against the start of
        phase 2) at every corner.
      - met (slack at least 11.0 ns (ff_hot), 20.1 ns at ss_cold, clean-clone run of revision 3f3f941)
+   * - G10
+     - The clean-clone ``.ci/run`` of revision bc06ad2 took 52 minutes on eight workers and 288
+       CPU-minutes, so a two-core machine would pass the 120 minutes that a CI run may take.
+     - serious
+     - Cheaper decks with the same figures (step control of the whole-modulator and start-up
+       decks, records that end after the last cycle read, coarse and fine comparator ramps,
+       shorter approaches in the gain decks, the offset deck at 20 ns, no trim run in the model
+       bench), each recorded with its figures before and after.
+     - Design notes, where the time goes: the run-folder table of a clean-clone ``.ci/run`` and
+       its user time; a two-worker run.
+     - open (171 CPU-minutes and 27 minutes on eight workers at revision d983785, against 150
+       CPU-minutes and 30 minutes; in the pending list)
 
 3. Recorded runs
 ================

@@ -16,7 +16,9 @@ carries the SNDR, dynamic-range, calibration and agreement rows on parameters th
 simulations measure at each corner, and the start-up calibration logic (rtl/) has a cocotb
 testbench around the model, an Icarus reset test and an OpenROAD flow. Every row of the
 specification is met at tt, ss_cold and ff_hot; the stretch rows on SNDR (78 dB) and power
-(150 uW) are not. The datasheet is doc/datasheet.rst.
+(150 uW) are not. Outside those corners, the range crossings find settling and the integrator's
+offset at code 64 missed at two crossings each, and `signoff/pending` lists them. The datasheet is
+doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -99,9 +101,10 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make` | draws the core, then the whole modulator at the typical corner (`signoff sim` of the modulator bench) |
 | `make test` | what CI runs: the pytest suite, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
-The clean-clone `.ci/run` of revision 3bc9f03 took 52 minutes on eight workers (spec 2177 s,
-faults 797 s, of which the OTA1 fault's three model-bench runs take most), which is over the
-30 minutes that the specification aims at for CI.
+The clean-clone `.ci/run` of revision d983785 took 27 minutes on eight workers and 171
+CPU-minutes of user time (spec 1304 s, faults 239 s). The bound that the project sets itself is
+150 CPU-minutes, so that a two-core machine stays within the 120 minutes of a CI run, and it is
+not met yet (`signoff/pending`, row signoff_cost; design notes, where the time goes).
 
 Other targets, none of them run by CI:
 
@@ -116,6 +119,7 @@ Other targets, none of them run by CI:
 | `make model-sweep PARAMS=...` | the model's DC sweep from -1.0 to +1.0 FS and its sine sweep, with the MSA, on a parameters file of the model bench (default: nominal) |
 | `make model-plots PARAMS=...` | doc/plots/spectrum.png and doc/plots/sndr_amplitude.png from the model |
 | `make plots RUN=... REVISION=...` | doc/plots/transient.png and doc/plots/calibration.png from a sign-off run folder |
+| `make run-time RUN=...` | the seconds of every run folder of a sign-off run, as the design notes' run-time table |
 | `make datasheet RUN=... REVISION=...` | doc/datasheet_results.rst, the datasheet's results table, from a sign-off run folder |
 
 The project needs these tools on the machine, none of which it installs itself: `signoff` (the

@@ -930,7 +930,7 @@ The changes, each with its figures before and after in section 3 or in the deck'
 - The comparator deck finds each threshold with a coarse ramp of 6 mV a cycle and measures it
   with a fine one of 1 mV a cycle on the old ramp's grid, the coarse ramp at a 200 ns step limit,
   and a mismatch sample skips the decision-time run, which only the nominal run's row reads. The
-  thresholds and the decision slack read the same to 0.0002 mV and 0.01 ns at the three corners.
+  thresholds and the decision slack read the same to 0.0003 mV and 0.01 ns at the three corners.
 - The gain decks (benches/model/ota_gain.sp and benches/ota1_gain.sp) approach their ramps in
   fewer whole cycles, so every read falls at the same clock phase and ramp value. The gain
   figures and the model's SNDR and DR read the same to 0.0014 dB at the three corners.

@@ -188,7 +188,8 @@ The table below lists every finding with its failing case, severity, fix and cov
      - Design notes, where the time goes: the run-folder table of a clean-clone ``.ci/run`` and
        its user time; a two-worker run.
      - open (171 CPU-minutes and 27 minutes on eight workers at revision d983785, against 150
-       CPU-minutes and 30 minutes; in the pending list)
+       CPU-minutes and 30 minutes; 139 CPU-minutes and 74 minutes on two cores; in the pending
+       list)
 
 3. Recorded runs
 ================

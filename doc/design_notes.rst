@@ -923,8 +923,8 @@ The clean-clone ``.ci/run`` of revision f53495b (the same decks and benches as d
 with the process held to two cores (``taskset -c 0,1``, so ``make test`` took two workers). It
 took 1 hour 14 minutes of wall time and 8,313 s (139 CPU-minutes) of user time, with SIGNOFF PASS
 on both configurations (spec 3892 s and faults 385 s for signoff/hazel.toml, spec 146 s for the
-drawn core). For its first 14 minutes a four-worker calibration run shared the machine on four of
-the other cores. With two workers the calibration samples took 120 s and the modulator runs 221 s
+drawn core). From its 14th to its 27th minute a four-worker calibration run shared the machine
+on four of the other cores. With two workers the calibration samples took 120 s and the modulator runs 221 s
 a run, so the same work costs about a fifth less CPU time on two workers than on eight.
 
 The changes, each with its figures before and after in section 3 or in the deck's comment:

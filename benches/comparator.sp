@@ -126,10 +126,6 @@ let high_from = 0.17 + step*floor((cvd_high - coarse - 4*step - 0.17)/step)
 let low_from = -0.23 + step*floor((cvd_low - coarse - 4*step + 0.23)/step)
 let high_to = high_from + window*step
 let low_to = low_from + window*step
-let coarse_high_mv = 1e3*(cvd_high - 0.2)
-let coarse_low_mv = 1e3*(cvd_low + 0.2)
-echo "coarse_high_mv = $&coarse_high_mv"
-echo "coarse_low_mv = $&coarse_low_mv"
 
 * fine windows
 alterparam ramp=$&window

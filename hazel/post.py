@@ -11,8 +11,8 @@ from hazel import measure
 from hazel.measure import FS, G, MeasureError
 
 RECORD_BITS     = 256
-TRIM_SKIP_FIRST = 4
-TRIM_READ       = 6
+TRIM_SKIP_FIRST = 4       # cycles of clear and settling before the read
+TRIM_READ       = 6       # cycles read, so four second differences
 TRIM_CODES      = (0, 64, 127)
 SETTLE_READ     = 800e-9
 IMPULSE_IDEAL   = np.array([0.4, 0.5, 0.6, 0.7])

@@ -358,12 +358,13 @@ def test_trim_step(tmp_path, monkeypatch, capsys):
 
 def test_trim_step_reads_cycles_4_to_9_of_any_long_enough_record(tmp_path, monkeypatch, capsys):
     # The decks end after cycle 9; a longer record with a wild cycle 10 must give the same figure.
-    for code, d2 in {0: -13.3e-3, 64: -0.8e-3, 127: 13.1e-3}.items():
-        write_wrdata(tmp_path / f"trim_{code}.dat", trim_record(d2, count=10, last=None))
-    _, short, _ = run_post("trim_step", tmp_path, monkeypatch, capsys)
-    for code, d2 in {0: -13.3e-3, 64: -0.8e-3, 127: 13.1e-3}.items():
-        write_wrdata(tmp_path / f"trim_{code}.dat", trim_record(d2, count=11))
-    _, long, _ = run_post("trim_step", tmp_path, monkeypatch, capsys)
+    steps = {0: -13.3e-3, 64: -0.8e-3, 127: 13.1e-3}
+    figures = []
+    for count, last in ((10, None), (11, 0.9)):
+        for code, d2 in steps.items():
+            write_wrdata(tmp_path / f"trim_{code}.dat", trim_record(d2, count=count, last=last))
+        figures.append(run_post("trim_step", tmp_path, monkeypatch, capsys)[1])
+    short, long = figures
     assert short == long
     assert short["d2w_code64_mv"] == pytest.approx(-0.8, abs=1e-5)
 

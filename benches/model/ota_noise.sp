@@ -73,24 +73,24 @@ Xota2  g2n g2p op on cm2 vbp2 vbpc2 vbnc2 vbn2 vdd 0 ota2
 Vn2    s2p   g2p   dc 0 ac 1
 Vz2    s2n   g2n   0
 
-XCfp   s2p   op    sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCfn   s2n   on    sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCffp  s2n   vcm   sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-XCffn  s2p   vcm   sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-XCcp   s2n   vcm   sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
-XCcn   s2p   vcm   sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
-XCdp   s2n   vcm   sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
-XCdn   s2p   vcm   sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15
-XCep   s2p   vcm   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCen   s2n   vcm   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCyp   s2p   vrefp sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-XCyn   s2n   vrefn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+XCfp   s2p   op    sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ Cf, the summer's feedback, size of circuits/summer.spice
+XCfn   s2n   on    sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ Cf, the summer's feedback, size of circuits/summer.spice
+XCffp  s2n   vcm   sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ feed-forward branch, size of circuits/summer.spice
+XCffn  s2p   vcm   sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ feed-forward branch, size of circuits/summer.spice
+XCcp   s2n   vcm   sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ c branch on w[n], size of circuits/summer.spice
+XCcn   s2p   vcm   sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ c branch on w[n], size of circuits/summer.spice
+XCdp   s2n   vcm   sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15 $ d pair, the member in transfer, size of circuits/summer.spice
+XCdn   s2p   vcm   sky130_fd_pr__cap_mim_m3_1 w=5.15 l=5.15 $ d pair, the member in transfer, size of circuits/summer.spice
+XCep   s2p   vcm   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ error pair, the member in transfer, size of circuits/summer.spice
+XCen   s2n   vcm   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ error pair, the member in transfer, size of circuits/summer.spice
+XCyp   s2p   vrefp sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ DAC level branch, size of circuits/summer.spice
+XCyn   s2n   vrefn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ DAC level branch, size of circuits/summer.spice
 XCsp   op    vcmi  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ error pair, sampling member
 XCsn   on    vcmi  sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ error pair, sampling member
 Cqp    op    0     60f $ comparator inputs, 53 fF to 65 fF
 Cqn    on    0     60f $ comparator inputs, 53 fF to 65 fF
-XCk2p  cm2   op    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
-XCk2n  cm2   on    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+XCk2p  cm2   op    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9 $ sense and refresh pair of circuits/cmfb.spice in parallel
+XCk2n  cm2   on    sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9 $ sense and refresh pair of circuits/cmfb.spice in parallel
 Cws2p  s2p   0     10f
 Cws2n  s2n   0     10f
 Cwop   op    0     15f

@@ -956,6 +956,60 @@ side could show. In the model, SNDR at ff_hot moves by more than 0.04 dB for a
 1e-4 change of the gain curve or 0.01 mV of a threshold, so a bench that feeds the model can only
 change where its parameters stay the same.
 
+The clean-clone ``.ci/run`` of revision 8a9d765 on eight workers, with the same decks and
+benches as d983785 but for two dropped echo lines of the comparator deck, took 23 minutes
+10 seconds of wall time and 8,654 s (144 CPU-minutes) of user time, with SIGNOFF PASS on both
+configurations. A clean-clone run of the same revision on a slower machine of the same kind took
+73 minutes and 481 CPU-minutes. The 150 CPU-minutes therefore hold on the faster machine alone,
+and with no margin, so the bound stays open in the pending list.
+
+4.2 One transient for the four calibration cases
+------------------------------------------------
+
+Each calibration sample runs four transients of 10 cycles after a 2 us start, each read in
+cycles 4 to 9 after the clear: the offset at code 64 with the pins at +0.5 FS and at -0.9 FS,
+then codes 0 and 127. A structural cut was tried that runs the four cases in one transient of
+31 cycles, the first case read as before and each later case read in its own window of six
+cycles, after its pins and code change in phase 2 of the cycle ahead of one spare cycle. On tt
+samples 1 and 2 (``signoff sim`` of the calibration bench, two samples, the same machine and
+load), the results were as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Four transients
+     - One transient
+   * - Offset at +0.5 FS, samples 1 and 2 (mV)
+     - -1.482, 0.710
+     - -1.482, 0.710
+   * - Offset at -0.9 FS, samples 1 and 2 (mV)
+     - -1.480, 0.711
+     - -0.539, 1.742
+   * - Trim step, samples 1 and 2 (uV)
+     - 297.43, 298.19
+     - 301.53, 302.25
+   * - Newton iterations, sample 1
+     - 71,474
+     - 52,495
+   * - Analysis time, sample 1 (s)
+     - 102
+     - 99
+
+The first case read the same to the last digit, as it must. The -0.9 FS case moved by 1.03 mV,
+fifty times the tenth of the residual's margin, and the step by 4 uV, so the cut was not kept.
+It also saved no CPU time that the machine could show, because the later cycles take more
+iterations a point while w moves across OTA1's swing.
+
+The offset's move is not the pins'. A 31-cycle run of tt sample 1 at +0.5 FS and code 64 alone
+shows the second difference of w still decaying through the read window, at -1.78, -1.06,
+-0.68 and -0.45 mV in cycles 5 to 8, and holding at -0.36 mV (with a +-0.05 mV alternation
+from the ping-pong pair) from cycle 9 on. Cycles 4 to 9 therefore read about -1.48 mV where
+the settled loop gives about -0.54 mV. The offset rows and the trim_step bench's code-64 figure
+read the same window, so part of what they report is the start-up after the clear, not the
+integrator's offset. The trim step, a difference of two runs with the same start-up, is much
+less affected. The design review lists this as finding G12.
+
 5. Planted faults
 =================
 

@@ -187,9 +187,20 @@ The table below lists every finding with its failing case, severity, fix and cov
        bench), each recorded with its figures before and after.
      - Design notes, where the time goes: the run-folder table of a clean-clone ``.ci/run`` and
        its user time; a two-worker run.
-     - open (171 CPU-minutes and 27 minutes on eight workers at revision d983785, against 150
-       CPU-minutes and 30 minutes; 139 CPU-minutes and 74 minutes on two cores; in the pending
-       list)
+     - open (171 CPU-minutes and 27 minutes on eight workers at revision d983785, and
+       144 CPU-minutes and 23 minutes at revision 8a9d765, against 150 CPU-minutes and
+       30 minutes; 139 CPU-minutes and 74 minutes on two cores; 481 CPU-minutes and 73 minutes
+       for 8a9d765 on a slower machine of the same kind; one transient for the four calibration
+       cases tried and not kept, design notes 4.2; in the pending list)
+   * - G12
+     - The calibration and trim_step decks read w in cycles 4 to 9 after the clear, where its
+       second difference still decays: at tt sample 1 the window reads an offset of -1.48 mV
+       and the settled loop about -0.54 mV.
+     - serious
+     - Read the offset where the start-up has decayed, and report how far the window's figure
+       lies from the settled one.
+     - A 31-cycle run of the calibration deck at tt sample 1 (design notes 4.2).
+     - open (found while trying the cut of G10; in the pending list)
 
 3. Recorded runs
 ================

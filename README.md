@@ -101,10 +101,11 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make` | draws the core, then the whole modulator at the typical corner (`signoff sim` of the modulator bench) |
 | `make test` | what CI runs: the pytest suite, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
-The clean-clone `.ci/run` of revision d983785 took 27 minutes on eight workers and 171
-CPU-minutes of user time (spec 1304 s, faults 239 s). The bound that the project sets itself is
-150 CPU-minutes, so that a two-core machine stays within the 120 minutes of a CI run, and it is
-not met yet (`signoff/pending`, row signoff_cost; design notes, where the time goes).
+The clean-clone `.ci/run` of revision 8a9d765 took 23 minutes on eight workers and 144
+CPU-minutes of user time, and 73 minutes and 481 CPU-minutes on a slower machine of the same
+kind. The bound that the project sets itself is 150 CPU-minutes, so that a two-core machine
+stays within the 120 minutes of a CI run, and it holds on one machine only, with no margin
+(`signoff/pending`, row signoff_cost; design notes, where the time goes).
 
 Other targets, none of them run by CI:
 

@@ -1,26 +1,65 @@
-OTA1 loop gain, both clock phases
+OTA1 loop gain in integrator1, both clock phases
 * ============================================================================
-* ota1_loop.sp            OTA1 loop gain, both clock phases
+* ota1_loop.sp            OTA1 loop gain in integrator1, both clock phases
 * ============================================================================
+
+* hazel.bench_loop opens the amplifier's input and CMFB connections inside integrator1 and the
+* summer and closes them through loop_probe below, because ngspice can reach a net inside a
+* subcircuit but cannot break it. The levels are otherwise taken as they are.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.include ../circuits/tgate.spice
-.include ../circuits/tgate_small.spice
 .include ../circuits/bias.spice
-.include ../circuits/ota1.spice
-.include ../circuits/cmfb.spice
-.include ../circuits/caps_int1.spice
+.include ../circuits/integrator1.spice
+.include ../circuits/summer.spice
+.include ../circuits/quantizer.spice
 
 * ----------------------------------------------------------------------------
-* First integrator with its switches held by DC levels
+* Probe
 * ----------------------------------------------------------------------------
 
-* e1 holds the phase-1 switches (ph1, ph1e, ph1s, p1a, p1ae), e2 the phase-2 ones (ph2, p2a, d2p).
-* The break sits between each summing node and the OTA gate (differential) and between the
-* CMFB control node and the sink gates (common mode): Middlebrook voltage and current injection,
-* one copy of the circuit per injection. The 1 GH chokes set the DC point and are open in AC.
-.subckt int1_held vdd e1 e1b e2 e2b dv=0 di=0 cv=0 ci=0
+* Middlebrook voltage and current injection at each break, one copy of the loop per injection.
+* The servos set the DC point through 1 GH chokes, which are open in AC: summing nodes at vcmi
+* with zero differential output, the CMFB node where the output common mode sits at vcm. They
+* saturate (tanh), so that Newton cannot settle with the rails crossed.
+.subckt loop_probe inp inn cmfb gate_inp gate_inn gate_cmfb outp outn vcm vcmi dv=0 di=0 cv=0 ci=0
+
+* differential break, inverting input
+Vmyn   jinn  inn        0
+Vzn    kinn  jinn       dc 0 ac {dv}
+Izn    0     jinn       dc 0 ac {di}
+Vmxn   kinn  gate_inn   0
+
+* differential break, non-inverting input
+Vmyp   jinp  inp        0
+Vzp    kinp  jinp       dc 0 ac {dv} 180
+Izp    0     jinp       dc 0 ac {di} 180
+Vmxp   kinp  gate_inp   0
+
+* common-mode break
+Vmyc   jc    cmfb       0
+Vzc    kc    jc         dc 0 ac {cv}
+Izc    0     jc         dc 0 ac {ci}
+Vmxc   kc    gate_cmfb  0
+
+* DC servos
+Bsn    sdn   0     v = v(vcmi)+0.05*tanh(10*(v(outp)-v(outn)))
+Bsp    sdp   0     v = v(vcmi)-0.05*tanh(10*(v(outp)-v(outn)))
+Bsc    sdc   0     v = 0.6+0.4*tanh(125*(0.5*(v(outp)+v(outn))-v(vcm)))
+Lsn    sdn   inn   1e9
+Lsp    sdp   inp   1e9
+Lsc    sdc   cmfb  1e9
+.ends loop_probe
+
+* ----------------------------------------------------------------------------
+* Modulator loop with its switches held by DC levels
+* ----------------------------------------------------------------------------
+
+* e1 is high in phase 1 and e2 in phase 2, each with its complement. The held cycle has the
+* fs/2 enable high (Ch2a and the summer's a members sample, the b members dump) and y = +1.
+* The summer and the quantizer load OTA1 as in the modulator, and OTA2's probe only holds its
+* DC point.
+.subckt loop_copy vdd e1 e1b e2 e2b dv1=0 di1=0 cv1=0 ci1=0 dv2=0 di2=0 cv2=0 ci2=0
 
 * references through source resistances, one set a copy so that no copy drives another
 Vcm    vcmx  0     0.8
@@ -32,161 +71,84 @@ Rrp    vrpx  vrefp 100
 Vrn    vrnx  0     0.4
 Rrn    vrnx  vrefn 100
 
+* input pins at vcm
+Vinp   inpx  0     0.8
+Rinp   inpx  inp   1k
+Vinn   innx  0     0.8
+Rinn   innx  inn   1k
+
 * bias from a real current source
 Ib     vdd   ibx   2u
 Rib    ibx   ibias 10k
 Xbias  ibias vbp vbpc vbnc vbn vdd 0 bias
 
-* amplifier and CMFB
-Xota   gn gp wp wn gc vbp vbpc vbnc vbn vdd 0 ota1
-Xcmfb  wp wn vcm vbn cfy e1 e1b e2 e2b vdd 0 cmfb
+* integrator at trim code 64, clear and short off
+Xint   inp inn wp wn vcm vcmi vrefp vrefn vthh vthl
++      0 0 0 0 0 0 vdd
++      e1 e1b e1 e1b e2 e2b
++      e1 e1b e1 e1b 0 vdd 0 vdd 0 vdd e2 e2b
++      e1 e1b 0 vdd 0 vdd
++      e2 e2b 0 vdd 0 vdd
++      vbp vbpc vbnc vbn vdd 0 integrator1 dv={dv1} di={di1} cv={cv1} ci={ci1}
 
-* differential break, p side (s1p drives the inverting input)
-Vmyp   jp    s1p   0
-Vzp    kp    jp    dc 0 ac {dv}
-Izp    0     jp    dc 0 ac {di}
-Vmxp   kp    gp    0
-
-* differential break, n side
-Vmyn   jn    s1n   0
-Vzn    kn    jn    dc 0 ac {dv} 180
-Izn    0     jn    dc 0 ac {di} 180
-Vmxn   kn    gn    0
-
-* common-mode break
-Vmyc   jc    cfy   0
-Vzc    kc    jc    dc 0 ac {cv}
-Izc    0     jc    dc 0 ac {ci}
-Vmxc   kc    gc    0
-
-* DC point: summing nodes at vcmi with zero differential output, CMFB node at the CM balance.
-* The servos saturate (tanh) so that Newton cannot wander into a solution with rails crossed.
-Bsp    sdp   0     v = v(vcmi)+0.05*tanh(10*(v(wp)-v(wn)))
-Bsn    sdn   0     v = v(vcmi)-0.05*tanh(10*(v(wp)-v(wn)))
-Bcm    sdc   0     v = 0.6+0.4*tanh(125*(0.5*(v(wp)+v(wn))-v(vcm)))
-Lsp    sdp   s1p   1e9
-Lsn    sdn   s1n   1e9
-Lcm    sdc   cfy   1e9
-
-* capacitor array
-Xcaps  csp_t csp_b s1p wp ch1p_t ch1p_b ch2ap_t ch2ap_b ch2bp_t ch2bp_b
-+      csn_t csn_b s1n wn ch1n_t ch1n_b ch2an_t ch2an_b ch2bn_t ch2bn_b 0 caps_int1
-
-* Cs, input side held at vcm in place of the bootstrapped switch
-Xsip   csp_b vcm   e1 e1b vdd 0 tgate
-Xsin   csn_b vcm   e1 e1b vdd 0 tgate
-Xstp1  csp_t vcmi  e1 e1b vdd 0 tgate
-Xstn1  csn_t vcmi  e1 e1b vdd 0 tgate
-Xstp2  csp_t s1p   e2 e2b vdd 0 tgate
-Xstn2  csn_t s1n   e2 e2b vdd 0 tgate
-Xdpp   csp_b vrefp e2 e2b vdd 0 tgate
-Xdpn   csn_b vrefn e2 e2b vdd 0 tgate
-Xdnp   csp_b vrefn 0  vdd vdd 0 tgate
-Xdnn   csn_b vrefp 0  vdd vdd 0 tgate
-Xdz    csp_b csn_b 0  vdd vdd 0 tgate
-
-* Ch1
-Xh1bp1 ch1p_b wp   e1 e1b vdd 0 tgate
-Xh1bn1 ch1n_b wn   e1 e1b vdd 0 tgate
-Xh1tp1 ch1p_t vcmi e1 e1b vdd 0 tgate
-Xh1tn1 ch1n_t vcmi e1 e1b vdd 0 tgate
-Xh1bp2 ch1p_b vcm  e2 e2b vdd 0 tgate
-Xh1bn2 ch1n_b vcm  e2 e2b vdd 0 tgate
-Xh1tp2 ch1p_t s1p  e2 e2b vdd 0 tgate
-Xh1tn2 ch1n_t s1n  e2 e2b vdd 0 tgate
-
-* Ch2a, active member
-Xhabp1 ch2ap_b wp   e1 e1b vdd 0 tgate
-Xhabn1 ch2an_b wn   e1 e1b vdd 0 tgate
-Xhatp1 ch2ap_t vcmi e1 e1b vdd 0 tgate
-Xhatn1 ch2an_t vcmi e1 e1b vdd 0 tgate
-Xhabp2 ch2ap_b vcm  e2 e2b vdd 0 tgate
-Xhabn2 ch2an_b vcm  e2 e2b vdd 0 tgate
-Xhatp2 ch2ap_t s1n  e2 e2b vdd 0 tgate
-Xhatn2 ch2an_t s1p  e2 e2b vdd 0 tgate
-
-* Ch2b, holding member, every switch off
-Xhbbp1 ch2bp_b wp   0 vdd vdd 0 tgate
-Xhbbn1 ch2bn_b wn   0 vdd vdd 0 tgate
-Xhbtp1 ch2bp_t vcmi 0 vdd vdd 0 tgate
-Xhbtn1 ch2bn_t vcmi 0 vdd vdd 0 tgate
-Xhbbp2 ch2bp_b vcm  0 vdd vdd 0 tgate
-Xhbbn2 ch2bn_b vcm  0 vdd vdd 0 tgate
-Xhbtp2 ch2bp_t s1n  0 vdd vdd 0 tgate
-Xhbtn2 ch2bn_t s1p  0 vdd vdd 0 tgate
-
-* trim, seven units lumped, bottom plates on the divider
-XCtp   trp_t trp_b sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
-XCtn   trn_t trn_b sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
-Xtbp   trp_b vrefn vdd 0 vdd 0 tgate
-Xtbn   trn_b vrefn vdd 0 vdd 0 tgate
-Xttp1  trp_t vcmi  e1 e1b vdd 0 tgate
-Xttn1  trn_t vcmi  e1 e1b vdd 0 tgate
-Xttp2  trp_t s1p   e2 e2b vdd 0 tgate
-Xttn2  trn_t s1n   e2 e2b vdd 0 tgate
-
-* clear, off
-Xclp   s1p vcmi 0 vdd vdd 0 tgate
-Xcln   s1n vcmi 0 vdd vdd 0 tgate
-Xclw   wp  wn   0 vdd vdd 0 tgate
-
-* summer c branch and d capacitor on w in phase 1
-Xsump  wp  wsp  e1 e1b vdd 0 tgate
-Xsumn  wn  wsn  e1 e1b vdd 0 tgate
-Csump  wsp vcmi 131f
-Csumn  wsn vcmi 131f
-
-* 1 Gohm leaks give the plates that every switch leaves floating a DC value
-Rlk1   ch2bp_t vcmi 1e9
-Rlk2   ch2bn_t vcmi 1e9
-Rlk3   ch2bp_b vcm  1e9
-Rlk4   ch2bn_b vcm  1e9
-Rlk5   wsp     vcmi 1e9
-Rlk6   wsn     vcmi 1e9
-
-* wire loads as in integrator1
-Cws1p  s1p 0 8f
-Cws1n  s1n 0 8f
-Cwwp   wp  0 25f
-Cwwn   wn  0 25f
-.ends int1_held
+* summer and quantizer, strobe high in phase 2
+Xsum   inp inn wp wn op on vcm vcmi vrefp vrefn
++      e1 e1b e1 e1b e2 e2b e2 e2b
++      e1 e1b e1 e1b 0 vdd 0 vdd
++      e1 e1b 0 vdd
++      e1 e1b 0 vdd e2 e2b
++      vbp vbpc vbnc vbn vdd 0 summer dv={dv2} di={di2} cv={cv2} ci={ci2}
+Xq     op on vthh vthl e2 yp ypb yn ynb vbn vdd 0 quantizer
+.ends loop_copy
 
 * ----------------------------------------------------------------------------
-* Supply
+* Supply and copies
 * ----------------------------------------------------------------------------
 
 Vdd    vdd   0     {vdd}
 
-* ----------------------------------------------------------------------------
-* One copy per phase and injection
-* ----------------------------------------------------------------------------
-
-X1dv vdd vdd 0 0 vdd int1_held dv=1
-X1di vdd vdd 0 0 vdd int1_held di=1
-X1cv vdd vdd 0 0 vdd int1_held cv=1
-X1ci vdd vdd 0 0 vdd int1_held ci=1
-X2dv vdd 0 vdd vdd 0 int1_held dv=1
-X2di vdd 0 vdd vdd 0 int1_held di=1
-X2cv vdd 0 vdd vdd 0 int1_held cv=1
-X2ci vdd 0 vdd vdd 0 int1_held ci=1
+* one copy per phase and injection
+X1dv   vdd vdd 0 0 vdd loop_copy dv1=1
+X1di   vdd vdd 0 0 vdd loop_copy di1=1
+X1cv   vdd vdd 0 0 vdd loop_copy cv1=1
+X1ci   vdd vdd 0 0 vdd loop_copy ci1=1
+X2dv   vdd 0 vdd vdd 0 loop_copy dv1=1
+X2di   vdd 0 vdd vdd 0 loop_copy di1=1
+X2cv   vdd 0 vdd vdd 0 loop_copy cv1=1
+X2ci   vdd 0 vdd vdd 0 loop_copy ci1=1
 
 .control
 op
+
+* operating point of every copy
+* A failed operating point or a servo left on a rail would give margins of another circuit, so
+* the figures are withdrawn unless both amplifiers sit at vcm with no differential output.
+let bad = 0
+foreach copy x1dv x1di x1cv x1ci x2dv x2di x2cv x2ci
+  let cm1 = 0.5*(v({$copy}.wp)+v({$copy}.wn))-v({$copy}.vcm)
+  let dm1 = v({$copy}.wp)-v({$copy}.wn)
+  let cm2 = 0.5*(v({$copy}.op)+v({$copy}.on))-v({$copy}.vcm)
+  let dm2 = v({$copy}.op)-v({$copy}.on)
+  let bad = bad or abs(cm1) gt 0.01 or abs(dm1) gt 0.01 or abs(cm2) gt 0.01 or abs(dm2) gt 0.01
+end
+set opplot = $curplot
+
 ac dec 40 1k 1g
+let bad = {$opplot}.bad
 
 * Middlebrook: T = (Tv Ti - 1)/(Tv + Ti + 2)
 * differential quantities, immune to any common-mode residue
-let tv1 = -(v(x1dv.jp)-v(x1dv.jn))/(v(x1dv.kp)-v(x1dv.kn))
-let ti1 = (i(v.x1di.vmyp)-i(v.x1di.vmyn))/(i(v.x1di.vmxp)-i(v.x1di.vmxn))
+let tv1 = -(v(x1dv.xint.xprobe.jinn)-v(x1dv.xint.xprobe.jinp))/(v(x1dv.xint.xprobe.kinn)-v(x1dv.xint.xprobe.kinp))
+let ti1 = (i(v.x1di.xint.xprobe.vmyn)-i(v.x1di.xint.xprobe.vmyp))/(i(v.x1di.xint.xprobe.vmxn)-i(v.x1di.xint.xprobe.vmxp))
 let t1 = (tv1*ti1-1)/(tv1+ti1+2)
-let tv2 = -(v(x2dv.jp)-v(x2dv.jn))/(v(x2dv.kp)-v(x2dv.kn))
-let ti2 = (i(v.x2di.vmyp)-i(v.x2di.vmyn))/(i(v.x2di.vmxp)-i(v.x2di.vmxn))
+let tv2 = -(v(x2dv.xint.xprobe.jinn)-v(x2dv.xint.xprobe.jinp))/(v(x2dv.xint.xprobe.kinn)-v(x2dv.xint.xprobe.kinp))
+let ti2 = (i(v.x2di.xint.xprobe.vmyn)-i(v.x2di.xint.xprobe.vmyp))/(i(v.x2di.xint.xprobe.vmxn)-i(v.x2di.xint.xprobe.vmxp))
 let t2 = (tv2*ti2-1)/(tv2+ti2+2)
-let cv1 = -v(x1cv.jc)/v(x1cv.kc)
-let ci1 = i(v.x1ci.vmyc)/i(v.x1ci.vmxc)
+let cv1 = -v(x1cv.xint.xprobe.jc)/v(x1cv.xint.xprobe.kc)
+let ci1 = i(v.x1ci.xint.xprobe.vmyc)/i(v.x1ci.xint.xprobe.vmxc)
 let c1 = (cv1*ci1-1)/(cv1+ci1+2)
-let cv2 = -v(x2cv.jc)/v(x2cv.kc)
-let ci2 = i(v.x2ci.vmyc)/i(v.x2ci.vmxc)
+let cv2 = -v(x2cv.xint.xprobe.jc)/v(x2cv.xint.xprobe.kc)
+let ci2 = i(v.x2ci.xint.xprobe.vmyc)/i(v.x2ci.xint.xprobe.vmxc)
 let c2 = (cv2*ci2-1)/(cv2+ci2+2)
 
 let t1db = db(t1)
@@ -227,6 +189,11 @@ let ugf1m = ugf1/1e6
 let ugf2m = ugf2/1e6
 let cugf1m = cugf1/1e6
 let cugf2m = cugf2/1e6
+if bad
+  echo "operating point check failed"
+  unlet pm
+  unlet cpm
+end
 echo "pm_deg = $&pm"
 echo "cm_pm_deg = $&cpm"
 echo "pm1_deg = $&pm1"

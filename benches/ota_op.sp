@@ -61,11 +61,12 @@ L2c    s2c   cm2   1e9
 * OTA1 is simulated extracted, and extraction renumbers its devices, so its tail is read through
 * a replica: the same kit device and size, with every terminal forced to the voltage that the
 * drawn tail sees. The replica draws its current from a bench source and loads no node of the
-* amplifier. This bench runs without mismatch, so the replica is its original.
+* amplifier. This bench runs without mismatch, so the replica is its original, and a test fails
+* the replica once its model, size or junctions leave those of circuits/ota1.spice.
 Vr1s   r1s   0     {vdd}
 Er1g   r1g   0     value={v(vbp)}
 Er1d   r1d   0     value={v(xo1.tail)}
-XR1T   r1d   r1g   r1s   r1s   sky130_fd_pr__pfet_01v8      w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ OTA1's XMTAIL, size and junctions copied
+XR1T   r1d   r1g   r1s   r1s   sky130_fd_pr__pfet_01v8      w=200 l=2 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38 $ OTA1's XMTAIL
 
 * next-stage loads, phase 1
 C1p    o1p   vcmi  3.13p

@@ -1,0 +1,207 @@
+# ============================================================================
+# test_benches.py         Benches hold the IP's own blocks, never copies
+# ============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from hazel import bench_loop, netlist
+from hazel.blocks import BlockError
+
+ROOT     = Path(__file__).parent.parent
+CIRCUITS = ROOT / "circuits"
+CASES    = Path(__file__).parent / "cases"
+DECKS    = sorted((ROOT / "benches").glob("*.sp")) + sorted((ROOT / "benches" / "model").glob("*.sp"))
+
+SWITCHES  = {"tgate", "tgate_small", "nswitch", "bootstrap_switch"}
+KIT       = ("sky130_fd_pr__", "sky130_fd_sc_")
+DEVICES   = set("MDQJ")
+BENCH     = set("VIRLBEFGHA")
+LOAD_NETS = {"0", "gnd", "vss", "vdd", "vcm", "vcmi"}
+
+# Elements of the IP's kind that a deck may hold beside the IP's blocks, with the reason
+ALLOWED = {
+    "benches/ota_op.sp": (
+        {"XR1T"},
+        "OTA1 is simulated as extracted and extraction renumbers its devices, so its tail is "
+        "read through a replica whose terminals follow the drawn tail; "
+        "test_ota1_tail_replica_matches_the_circuit holds the replica to circuits/ota1.spice"),
+    "benches/model/ota_noise.sp": (
+        {"XCtp", "XCtn", "XCk1p", "XCk1n", "XCfp", "XCfn", "XCffp", "XCffn", "XCcp", "XCcn",
+         "XCdp", "XCdn", "XCep", "XCen", "XCyp", "XCyn", "XCsp", "XCsn", "XCk2p", "XCk2n"},
+        "ngspice has no periodic noise analysis, so each amplifier is held in its working phase "
+        "with that phase's capacitors wired straight to its nodes, which keeps the switches' "
+        "kT/C noise, counted by the model, out of the density"),
+    "benches/ota1_gain.sp": (
+        {"Cfp", "Cfn"},
+        "the gain is read from slow ramps, where a 1.5 pF feedback capacitor in place of CI "
+        "only sets the ramp's rate, not the DC gain"),
+    "benches/model/ota_gain.sp": (
+        {"Cfp1", "Cfn1", "Cfp2", "Cfn2"},
+        "the gains are read from slow ramps, where the feedback capacitors in place of CI and "
+        "Cf only set the ramps' rate, not the DC gain"),
+}
+
+
+# ----------------------------------------------------------------------------
+# Deck scan
+# ----------------------------------------------------------------------------
+
+def ip_cells():
+    names = set()
+    for path in CIRCUITS.glob("*.spice"):
+        names |= netlist.defined_subckts(path.read_text())
+    return names
+
+
+def copies(text, cells):
+    # Switches, transistors and capacitors of the IP's kind that a deck places beside the IP's
+    # blocks, as (line, name, what); a deck that places no block above the switches has none.
+    own = netlist.defined_subckts(text)
+    found = [(0, name, "defines the IP's own subcircuit") for name in sorted(own & cells)]
+    items = netlist.elements(text)
+    blocks = [item for item in items if item[3] in cells - SWITCHES]
+    if not blocks:
+        return found
+    for line, name, nodes, model, _ in items:
+        letter = name[0].upper()
+        if model is not None:
+            if model in SWITCHES:
+                found.append((line, name, f"switch {model}"))
+            elif model.startswith(KIT):
+                found.append((line, name, f"kit device {model}"))
+            elif model not in cells and model not in own:
+                found.append((line, name, f"unknown subcircuit {model}"))
+        elif letter in DEVICES:
+            found.append((line, name, "transistor or diode"))
+        elif letter == "C":
+            if not LOAD_NETS & {node.lower() for node in nodes}:
+                found.append((line, name, "capacitor between circuit nodes"))
+        elif letter not in BENCH:
+            found.append((line, name, "element of no known bench kind"))
+    return found
+
+
+def relative(path):
+    return path.relative_to(ROOT).as_posix()
+
+
+@pytest.mark.parametrize("deck", DECKS, ids=relative)
+def test_deck_places_no_copy_beside_the_ip(deck):
+    allowed, _ = ALLOWED.get(relative(deck), (set(), ""))
+    found = [item for item in copies(deck.read_text(), ip_cells()) if item[1] not in allowed]
+    assert not found, "\n".join(f"{relative(deck)}:{line}: {name}, {what}" for line, name, what in found)
+
+
+def test_every_allowance_is_still_needed():
+    cells = ip_cells()
+    for path, (names, reason) in ALLOWED.items():
+        assert reason
+        placed = {item[1] for item in copies((ROOT / path).read_text(), cells)}
+        assert names <= placed, f"{path}: {' '.join(sorted(names - placed))} no longer placed"
+
+
+def test_planted_switch_beside_the_integrator_fails():
+    found = copies((CASES / "planted_tgate.sp").read_text(), ip_cells())
+    assert [(name, what) for _, name, what in found] == [("Xsump", "switch tgate")]
+
+
+def test_planted_transistor_beside_the_amplifier_fails():
+    found = copies((CASES / "planted_transistor.sp").read_text(), ip_cells())
+    assert [(name, what) for _, name, what in found] == [
+        ("XMT", "kit device sky130_fd_pr__pfet_01v8"), ("Cfb", "capacitor between circuit nodes")]
+
+
+def test_planted_copy_of_a_block_fails():
+    text = (CASES / "planted_tgate.sp").read_text() + (CIRCUITS / "nswitch.spice").read_text()
+    found = copies(text, ip_cells())
+    assert (0, "nswitch", "defines the IP's own subcircuit") in found
+
+
+def test_switch_bench_alone_passes():
+    text = (ROOT / "benches" / "switches.sp").read_text()
+    assert copies(text, ip_cells()) == []
+
+
+# ----------------------------------------------------------------------------
+# OTA1 tail replica
+# ----------------------------------------------------------------------------
+
+REPLICA_KEYS = ("w", "l", "nf", "ad", "as", "pd", "ps")
+
+
+def replica_differences(bench_text, circuit_text):
+    _, _, _, replica_model, replica = netlist.element(bench_text, "XR1T")
+    _, _, _, model, original = netlist.element(circuit_text, "XMTAIL")
+    found = []
+    if replica_model != model:
+        found.append(f"model {replica_model} against {model}")
+    for key in REPLICA_KEYS:
+        if replica.get(key) is None or float(replica[key]) != float(original.get(key, "nan")):
+            found.append(f"{key} {replica.get(key)} against {original.get(key)}")
+    return found
+
+
+def test_ota1_tail_replica_matches_the_circuit():
+    bench = (ROOT / "benches" / "ota_op.sp").read_text()
+    assert replica_differences(bench, (CIRCUITS / "ota1.spice").read_text()) == []
+
+
+def test_resized_tail_fails_the_replica():
+    bench = (ROOT / "benches" / "ota_op.sp").read_text()
+    circuit = (CIRCUITS / "ota1.spice").read_text()
+    resized = circuit.replace("w=200 l=2 nf=20 ad=29 as=31.9", "w=240 l=2 nf=24 ad=29 as=31.9", 1)
+    assert resized != circuit
+    assert replica_differences(bench, resized) == ["w 200 against 240", "nf 20 against 24"]
+
+
+# ----------------------------------------------------------------------------
+# Loop probe splice
+# ----------------------------------------------------------------------------
+
+CELLS = """\
+.subckt amp inp inn outp outn cmfb vdd vss
+.ends amp
+"""
+
+LEVEL = """\
+.subckt stage a b vcm vcmi vdd vss
+Xota  sn sp a b cm vdd vss amp
+Rload a b 1k
+.ends stage
+"""
+
+PROBE = """\
+.subckt loop_probe inp inn cmfb gate_inp gate_inn gate_cmfb outp outn vcm vcmi dv=0 di=0 cv=0 ci=0
+.ends loop_probe
+"""
+
+
+def test_splice_opens_the_amplifier_through_the_probe():
+    lines = bench_loop.splice(LEVEL.splitlines(), "stage", CELLS)
+    assert lines == [
+        ".subckt stage a b vcm vcmi vdd vss dv=0 di=0 cv=0 ci=0",
+        "Xota probe_inp probe_inn a b probe_cmfb vdd vss amp",
+        "Xprobe sn sp cm probe_inp probe_inn probe_cmfb a b vcm vcmi loop_probe "
+        "dv={dv} di={di} cv={cv} ci={ci}",
+        "Rload a b 1k",
+        ".ends stage",
+    ]
+
+
+def test_splice_refuses_a_level_without_its_amplifier():
+    level = LEVEL.replace("Xota ", "Xamp ")
+    with pytest.raises(BlockError, match="0 instances named xota"):
+        bench_loop.splice(level.splitlines(), "stage", CELLS)
+
+
+def test_probe_ports_are_checked():
+    bench_loop.check_probe(PROBE.splitlines())
+    with pytest.raises(BlockError, match="loop_probe ports"):
+        bench_loop.check_probe(PROBE.replace(" gate_cmfb", "").splitlines())
+
+
+def test_loop_decks_define_the_probe():
+    for bench in bench_loop.FIGURES:
+        bench_loop.check_probe((ROOT / "benches" / f"{bench}.sp").read_text().splitlines())

@@ -1,4 +1,4 @@
-Hazel-Sigma trim injection at codes 0, 64 and 127
+Hazel-Sigma integrator1 offset and trim injection
 * ============================================================================
 * trim_step.sp            Integrator1 second difference against trim code
 * ============================================================================
@@ -9,10 +9,23 @@ Hazel-Sigma trim injection at codes 0, 64 and 127
 .include ../circuits/integrator1.spice
 .include ../circuits/summer.spice
 
-.param period=1.953125u tfirst=2u trim=64
-* The figures read w at the end of phase 1 of cycles 4 to 9, so the record stops just past the
-* clock edge that starts cycle 10, the first time at which cycle 9 counts as complete.
-.param tstop={tfirst + 10*period + 5n}
+.param period=1.953125u tfirst=2u
+.param short=0 xin_a=0 xin_b=0 maxstep=5n
+
+* Four cases in one run, each read as the mean second difference of w at the end of phase 1
+* of six cycles: a and b at code 64, c at code 0 and d at code 127. The second difference
+* still decays until about cycle 9 after the power-up clear, from the common-mode and bias
+* start-up, so case a reads from cycle 10. Cases b to d each start from a clear, asserted
+* 2.25 cycles ahead of the read and released in phase 2 of the cycle before it, with the
+* code and pins set while it is held. A clear brings back no start-up, so b gives the settled
+* offset and a minus b what the start-up still leaves in a. The pins sit at xin_b in case b
+* alone.
+.param trim_a=64 trim_b=64 trim_c=0 trim_d=127
+.param first=10 segment=8
+.param read_b={first + segment} read_c={first + 2*segment} read_d={first + 3*segment}
+.param tstop={tfirst + (first + 3*segment + 6)*period + 5n}
+.func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
+.func change(read) {tfirst + (read - 1.25)*period}
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -32,34 +45,59 @@ Vvbias vbias_src 0 PWL(0 0 1u {vdd})
 Ibias  vbias_src ibias 2u
 
 * ----------------------------------------------------------------------------
-* x = 0, held decisions, trim code from the parameter
+* Pins, clear, short and trim code from the schedule, held decisions
 * ----------------------------------------------------------------------------
 
-Vvinp inp_src 0 PWL(0 0 1u 0.8)
+Vvinp inp_src 0 PWL(0 0 1u {0.8 + 0.4*xin_a} {change(read_b)} {0.8 + 0.4*xin_a}
++                   {change(read_b) + 20n} {0.8 + 0.4*xin_b} {change(read_c)} {0.8 + 0.4*xin_b}
++                   {change(read_c) + 20n} {0.8 + 0.4*xin_a})
 Rvinp inp_src inp 1k
-Vvinn inn_src 0 PWL(0 0 1u 0.8)
+Vvinn inn_src 0 PWL(0 0 1u {0.8 - 0.4*xin_a} {change(read_b)} {0.8 - 0.4*xin_a}
++                   {change(read_b) + 20n} {0.8 - 0.4*xin_b} {change(read_c)} {0.8 - 0.4*xin_b}
++                   {change(read_c) + 20n} {0.8 - 0.4*xin_a})
 Rvinn inn_src inn 1k
 
 Vvclk clk_src 0 PULSE(0 {vdd} {tfirst} 2n 2n {period/2 - 2n} {period})
 Rvclk clk_src clk 100
-Vvclear clear_src 0 PWL(0 0 1u {vdd} {tfirst+2.75*period} {vdd} {tfirst+2.75*period+2n} 0)
+Vvclear clear_src 0 PWL(0 0 1u {vdd} {tfirst + 2.75*period} {vdd} {tfirst + 2.75*period + 2n} 0
++                       {change(read_b) - period} 0 {change(read_b) - period + 2n} {vdd}
++                       {change(read_b) + period} {vdd} {change(read_b) + period + 2n} 0
++                       {change(read_c) - period} 0 {change(read_c) - period + 2n} {vdd}
++                       {change(read_c) + period} {vdd} {change(read_c) + period + 2n} 0
++                       {change(read_d) - period} 0 {change(read_d) - period + 2n} {vdd}
++                       {change(read_d) + period} {vdd} {change(read_d) + period + 2n} 0)
 Rclear  clear_src clear 1k
-Rshort  short 0 1k
+Vvshort short_src 0 PWL(0 0 1u {vdd*short})
+Rshort  short_src short 1k
 
-.param b0={trim - 2*floor(trim/2)}
-.param b1={floor(trim/2) - 2*floor(trim/4)}
-.param b2={floor(trim/4) - 2*floor(trim/8)}
-.param b3={floor(trim/8) - 2*floor(trim/16)}
-.param b4={floor(trim/16) - 2*floor(trim/32)}
-.param b5={floor(trim/32) - 2*floor(trim/64)}
-.param b6={floor(trim/64) - 2*floor(trim/128)}
-Vvt0 trim0 0 PWL(0 0 1u {vdd*b0})
-Vvt1 trim1 0 PWL(0 0 1u {vdd*b1})
-Vvt2 trim2 0 PWL(0 0 1u {vdd*b2})
-Vvt3 trim3 0 PWL(0 0 1u {vdd*b3})
-Vvt4 trim4 0 PWL(0 0 1u {vdd*b4})
-Vvt5 trim5 0 PWL(0 0 1u {vdd*b5})
-Vvt6 trim6 0 PWL(0 0 1u {vdd*b6})
+Vvt0 trim0 0 PWL(0 0 1u {vdd*bit(trim_a,0)} {change(read_b)} {vdd*bit(trim_a,0)}
++                {change(read_b) + 2n} {vdd*bit(trim_b,0)} {change(read_c)} {vdd*bit(trim_b,0)}
++                {change(read_c) + 2n} {vdd*bit(trim_c,0)} {change(read_d)} {vdd*bit(trim_c,0)}
++                {change(read_d) + 2n} {vdd*bit(trim_d,0)})
+Vvt1 trim1 0 PWL(0 0 1u {vdd*bit(trim_a,1)} {change(read_b)} {vdd*bit(trim_a,1)}
++                {change(read_b) + 2n} {vdd*bit(trim_b,1)} {change(read_c)} {vdd*bit(trim_b,1)}
++                {change(read_c) + 2n} {vdd*bit(trim_c,1)} {change(read_d)} {vdd*bit(trim_c,1)}
++                {change(read_d) + 2n} {vdd*bit(trim_d,1)})
+Vvt2 trim2 0 PWL(0 0 1u {vdd*bit(trim_a,2)} {change(read_b)} {vdd*bit(trim_a,2)}
++                {change(read_b) + 2n} {vdd*bit(trim_b,2)} {change(read_c)} {vdd*bit(trim_b,2)}
++                {change(read_c) + 2n} {vdd*bit(trim_c,2)} {change(read_d)} {vdd*bit(trim_c,2)}
++                {change(read_d) + 2n} {vdd*bit(trim_d,2)})
+Vvt3 trim3 0 PWL(0 0 1u {vdd*bit(trim_a,3)} {change(read_b)} {vdd*bit(trim_a,3)}
++                {change(read_b) + 2n} {vdd*bit(trim_b,3)} {change(read_c)} {vdd*bit(trim_b,3)}
++                {change(read_c) + 2n} {vdd*bit(trim_c,3)} {change(read_d)} {vdd*bit(trim_c,3)}
++                {change(read_d) + 2n} {vdd*bit(trim_d,3)})
+Vvt4 trim4 0 PWL(0 0 1u {vdd*bit(trim_a,4)} {change(read_b)} {vdd*bit(trim_a,4)}
++                {change(read_b) + 2n} {vdd*bit(trim_b,4)} {change(read_c)} {vdd*bit(trim_b,4)}
++                {change(read_c) + 2n} {vdd*bit(trim_c,4)} {change(read_d)} {vdd*bit(trim_c,4)}
++                {change(read_d) + 2n} {vdd*bit(trim_d,4)})
+Vvt5 trim5 0 PWL(0 0 1u {vdd*bit(trim_a,5)} {change(read_b)} {vdd*bit(trim_a,5)}
++                {change(read_b) + 2n} {vdd*bit(trim_b,5)} {change(read_c)} {vdd*bit(trim_b,5)}
++                {change(read_c) + 2n} {vdd*bit(trim_c,5)} {change(read_d)} {vdd*bit(trim_c,5)}
++                {change(read_d) + 2n} {vdd*bit(trim_d,5)})
+Vvt6 trim6 0 PWL(0 0 1u {vdd*bit(trim_a,6)} {change(read_b)} {vdd*bit(trim_a,6)}
++                {change(read_b) + 2n} {vdd*bit(trim_b,6)} {change(read_c)} {vdd*bit(trim_b,6)}
++                {change(read_c) + 2n} {vdd*bit(trim_c,6)} {change(read_d)} {vdd*bit(trim_c,6)}
++                {change(read_d) + 2n} {vdd*bit(trim_d,6)})
 
 * y = 0 held by the bench
 Ryp  yp  0   1k
@@ -93,26 +131,17 @@ Xsum  inp inn wp wn op on vcm vcmi vrefp vrefn
 +     d1p d1pb d1n d1nb d1z d1zb
 +     vbp vbpc vbnc vbn vdd 0 summer
 
-* The step is held to 5 ns with default tolerances. Steps of 10 ns to 50 ns, or trtol = 20,
-* moved the code-64 second difference at tt by up to 0.07 mV (design notes, run time).
-.tran 5n {tstop} uic
+* The trim_step bench holds the step to 5 ns with default tolerances. Steps of 10 ns to 50 ns,
+* or trtol = 20, moved the code-64 second difference at tt by up to 0.07 mV (design notes, run
+* time). The calibration bench sets 20 ns.
+.tran 5n {tstop} 0 {maxstep} uic
 
 .control
 save clk wp wn
+run
 set wr_singlescale
 set wr_vecnames
-alterparam trim=0
-reset
-run
-wrdata trim_0.dat clk wp wn
-alterparam trim=64
-reset
-run
-wrdata trim_64.dat clk wp wn
-alterparam trim=127
-reset
-run
-wrdata trim_127.dat clk wp wn
+wrdata trim_step.dat clk wp wn
 .endc
 
 .end

@@ -3,96 +3,33 @@
 # ============================================================================
 
 import os
-import re
-import subprocess
 import sys
 
-from hazel import post
+from hazel import blocks, post
 from hazel.measure import MeasureError
 from model import calibration, parameters
 
-DECK         = "benches/offset.sp"
-LEVELS       = ("integrator1", "summer")
-TRIM_CENTRE  = 64
-TRIM_LOW     = 0
-TRIM_HIGH    = 127
-
-# R3: the pins stay live while short is asserted, at the two ends of the range that matter
-PINS_FS = {"pos": 0.5, "neg": -0.9}
-
-INCLUDE = re.compile(r"^\.include\s+\.\./circuits/(\w+)\.spice\s*$")
-PARAM   = re.compile(r"^\.param\s")
-
-
-class BenchError(RuntimeError):
-    pass
+# R3: the pins stay live while short is asserted, at the two ends of the range that matter.
+# The trim_step deck runs the offset at both pin settings (cases a and b) and the trim codes
+# 0 and 127 (cases c and d) in one transient.
+PINS_FS  = {"pos": 0.5, "neg": -0.9}
+CASES    = {"pos": "a", "neg": "b"}
+SETTINGS = {"short": 1, "xin_a": PINS_FS["pos"], "xin_b": PINS_FS["neg"], "maxstep": "20n"}
 
 
 # ----------------------------------------------------------------------------
-# Deck
+# Deck and figures
 # ----------------------------------------------------------------------------
 
-def cases():
-    """(name, xin, trim) of every run, one ngspice process for all of them."""
-    runs = [(f"offset_{side}", xin, TRIM_CENTRE) for side, xin in PINS_FS.items()]
-    runs += [(f"trim_{code}", PINS_FS["pos"], code) for code in (TRIM_LOW, TRIM_HIGH)]
-    return runs
+def simulate(directory, header, netlist):
+    deck = blocks.build_deck(post.TRIM_DECK, header, netlist, SETTINGS)
+    blocks.run_ngspice(deck, directory, "trim_step")
 
 
-def build_deck(text, root, header, netlist, runs):
-    """The offset bench's circuit with the configuration's models and cells, and one run a case."""
-    lines = text.splitlines()
-    body = []
-    levels = set()
-    for line in lines[1:]:
-        if line.strip().lower().startswith(".control"):
-            break
-        match = INCLUDE.match(line.strip())
-        if match:
-            # Leaf cells come from the configuration's netlist, levels above from circuits/
-            if match.group(1) in LEVELS:
-                levels.add(match.group(1))
-                body.append(f".include {os.path.join(root, 'circuits', match.group(1) + '.spice')}")
-            continue
-        body.append(line)
-    else:
-        raise BenchError(f"{DECK}: no .control section")
-    if levels != set(LEVELS):
-        raise BenchError(f"{DECK}: includes {sorted(levels)}, expected {sorted(LEVELS)}")
-    if not any(PARAM.match(line) and "xin=" in line and "trim=" in line for line in body):
-        raise BenchError(f"{DECK}: no .param line with xin and trim")
-
-    control = [".control", "save clk wp wn", "set wr_singlescale", "set wr_vecnames"]
-    for name, xin, trim in runs:
-        control += [f"alterparam xin={xin}", f"alterparam trim={trim}", "reset", "run",
-                    f"wrdata {name}.dat clk wp wn"]
-    control += [".endc", "", ".end"]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, *control]) + "\n"
-
-
-def simulate(directory, deck):
-    path = os.path.join(directory, "calibration.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    log = os.path.join(directory, "calibration.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=directory, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read()
-    if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE):
-        raise BenchError(f"ngspice failed on {path}, see {log}")
-
-
-# ----------------------------------------------------------------------------
-# Figures
-# ----------------------------------------------------------------------------
-
-def measure(directory, vdd):
-    bench = post.Bench(directory, vdd)
-    offsets = {side: post.offset(bench, f"offset_{side}.dat")["offset_mv"] * 1e-3 for side in PINS_FS}
-    d2w = {code: post.offset(bench, f"trim_{code}.dat")["d2w_mv"] * 1e-3 for code in (TRIM_LOW, TRIM_HIGH)}
-    trim_lsb = (d2w[TRIM_HIGH] - d2w[TRIM_LOW]) / (TRIM_HIGH - TRIM_LOW) / post.G
+def measure(directory, vdd, schedule=None):
+    d2 = post.trim_cases(post.Bench(directory, vdd), schedule)
+    offsets = {side: d2[case] / post.G for side, case in CASES.items()}
+    trim_lsb = post.trim_lsb(d2)
     if not trim_lsb > 0:
         raise MeasureError(f"trim step {trim_lsb * 1e6:.1f} uV is not positive")
     return offsets, trim_lsb
@@ -143,13 +80,10 @@ def main():
         print("bench_calibration: SIGNOFF_VDD or SIGNOFF_TEMP is not a number", file=sys.stderr)
         return 2
 
-    root = os.getcwd()
     try:
-        with open(os.path.join(root, DECK)) as handle:
-            deck = build_deck(handle.read(), root, header, netlist, cases())
-        simulate(directory, deck)
+        simulate(directory, header, netlist)
         offsets, trim_lsb = measure(directory, vdd)
-    except (BenchError, MeasureError, OSError) as error:
+    except (MeasureError, OSError) as error:
         print(f"bench_calibration: {error}", file=sys.stderr)
         return 1
 

@@ -7,13 +7,16 @@ import sys
 
 import numpy as np
 
-from hazel import measure
+from hazel import blocks, measure
 from hazel.measure import FS, G, MeasureError
 
 RECORD_BITS     = 256
-TRIM_SKIP_FIRST = 4       # cycles of clear and settling before the read
+TRIM_DECK       = os.path.join(blocks.ROOT, "benches", "trim_step.sp")
+TRIM_CASES      = ("a", "b", "c", "d")
 TRIM_READ       = 6       # cycles read, so four second differences
-TRIM_CODES      = (0, 64, 127)
+TRIM_CENTRE     = 64
+TRIM_LOW        = 0
+TRIM_HIGH       = 127
 SETTLE_READ     = 800e-9
 IMPULSE_IDEAL   = np.array([0.4, 0.5, 0.6, 0.7])
 
@@ -122,29 +125,59 @@ def summer_impulse(bench):
     return figures
 
 
-def mean_second_difference(bench, name):
-    # w at the end of phase 1 of cycles 4 to 9 after the first clock edge, whatever the record's length
+def trim_schedule(deck=TRIM_DECK):
+    """First cycle of each case's read and its trim code, from the trim_step deck's own schedule."""
+    first = int(blocks.deck_param(deck, "first"))
+    segment = int(blocks.deck_param(deck, "segment"))
+    if first < 0 or segment < TRIM_READ:
+        raise MeasureError(f"{deck}: reads from cycle {first} every {segment} cycles")
+    return {case: (first + index * segment, int(blocks.deck_param(deck, f"trim_{case}")))
+            for index, case in enumerate(TRIM_CASES)}
+
+
+def mean_second_differences(bench, name, starts):
+    """Mean second difference of w over each case's six cycles, read at the end of phase 1."""
     data = bench.read(name, ["clk", "wp", "wn"])
     t = data["time"]
     rises, period = bench.cycles(data)
-    if rises.size < TRIM_SKIP_FIRST + TRIM_READ:
-        raise MeasureError(f"{name}: {rises.size} complete cycles, too few")
-    settle = measure.end_of_phase1(rises[TRIM_SKIP_FIRST:TRIM_SKIP_FIRST + TRIM_READ], period)
-    w = measure.sample(t, data["wp"], settle) - measure.sample(t, data["wn"], settle)
-    return float(np.mean(measure.second_difference(w)))
+    result = {}
+    for case, first in starts.items():
+        if first < 0 or rises.size < first + TRIM_READ:
+            raise MeasureError(f"{name}: {rises.size} complete cycles, too few to read case {case} "
+                               f"from cycle {first}")
+        settle = measure.end_of_phase1(rises[first:first + TRIM_READ], period)
+        w = measure.sample(t, data["wp"], settle) - measure.sample(t, data["wn"], settle)
+        result[case] = float(np.mean(measure.second_difference(w)))
+    return result
 
 
-def trim_step(bench):
-    d2 = {code: mean_second_difference(bench, f"trim_{code}.dat") for code in TRIM_CODES}
+def trim_cases(bench, schedule=None):
+    """Second difference of each case of the trim_step record, its codes checked."""
+    schedule = trim_schedule() if schedule is None else schedule
+    codes = tuple(schedule[case][1] for case in TRIM_CASES)
+    if codes != (TRIM_CENTRE, TRIM_CENTRE, TRIM_LOW, TRIM_HIGH):
+        raise MeasureError(f"trim_step cases run codes {codes}, expected 64, 64, 0 and 127")
+    return mean_second_differences(bench, "trim_step.dat", {case: first for case, (first, _) in schedule.items()})
 
-    figures = {f"d2w_code{code}_mv": d2[code] * 1e3 for code in TRIM_CODES}
-    figures["trim_lsb_uv"] = (d2[127] - d2[0]) / 127 / G * 1e6
-    return figures
+
+def trim_lsb(d2):
+    return (d2["d"] - d2["c"]) / (TRIM_HIGH - TRIM_LOW) / G
 
 
-def offset(bench, name="offset.dat"):
-    d2w = mean_second_difference(bench, name)
-    return {"d2w_mv": d2w * 1e3, "offset_mv": d2w / G * 1e3}
+def trim_step(bench, schedule=None):
+    d2 = trim_cases(bench, schedule)
+
+    # Case b starts from a clear long after the power-up, so it carries the settled offset.
+    offset = d2["b"]
+    return {
+        "d2w_code0_mv":    d2["c"] * 1e3,
+        "d2w_code64_mv":   offset * 1e3,
+        "d2w_code127_mv":  d2["d"] * 1e3,
+        "d2w_startup_mv":  (d2["a"] - offset) * 1e3,
+        "trim_lsb_uv":     trim_lsb(d2) * 1e6,
+        "trim_high_mv":    (d2["d"] - offset) / G * 1e3,
+        "trim_low_mv":     (d2["c"] - offset) / G * 1e3,
+    }
 
 
 BENCHES = {

@@ -8,75 +8,61 @@ import numpy as np
 import pytest
 
 from hazel import bench_calibration as bench
+from hazel import blocks, post
 from hazel.measure import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-
-def offset_deck():
-    with open(os.path.join(ROOT, bench.DECK)) as handle:
-        return handle.read()
 
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
-def test_deck_takes_cells_from_the_netlist_and_levels_from_circuits():
-    deck = bench.build_deck(offset_deck(), "/root", "/run/header.spice", "/run/cells.spice", bench.cases())
+def netlist(tmp_path):
+    # every leaf cell of the deck's includes, as a sign-off netlist holds them
+    names = ["bias", "clkgen", "dac_decoder", "ota1", "cmfb", "ota2", "tgate", "tgate_small", "nswitch",
+             "bootstrap_switch", "caps_int1", "comparator", "trim_dac"]
+    path = tmp_path / "cells.spice"
+    path.write_text("".join(f".subckt {name} a b\n.ends\n" for name in names))
+    return str(path)
+
+
+def test_deck_is_the_trim_step_deck_with_short_and_both_pins(tmp_path):
+    deck = blocks.build_deck(post.TRIM_DECK, "/run/header.spice", netlist(tmp_path), bench.SETTINGS)
     lines = deck.splitlines()
     assert lines[1] == ".include /run/header.spice"
-    assert lines[2] == ".include /run/cells.spice"
-    includes = [line for line in lines if line.startswith(".include")]
-    assert ".include /root/circuits/integrator1.spice" in includes
-    assert ".include /root/circuits/summer.spice" in includes
-    assert not any("bias.spice" in line or "clkgen.spice" in line for line in includes)
-    assert deck.count("\nrun\n") == 4
-    assert "alterparam xin=-0.9" in deck and "alterparam trim=127" in deck and "alterparam trim=0" in deck
+    params = " ".join(line for line in lines if line.startswith(".param"))
+    for setting in ("short=1", "xin_a=0.5", "xin_b=-0.9", "maxstep=20n"):
+        assert setting in params
+    assert deck.count(".tran") == 1 and deck.count("\nrun\n") == 1
+    assert ".subckt integrator1" in deck and ".subckt summer" in deck
 
 
-def test_deck_keeps_the_20_ns_step():
-    deck = bench.build_deck(offset_deck(), "/root", "h", "n", bench.cases()).splitlines()
-    assert ".tran 5n {tstop} 0 20n uic" in deck
-    assert not any(line.startswith(".option") for line in deck)
-
-
-def test_every_case_runs_with_short_at_both_pins():
-    runs = bench.cases()
-    assert ("offset_pos", 0.5, 64) in runs
-    assert ("offset_neg", -0.9, 64) in runs
-    assert {name for name, _, _ in runs} == {"offset_pos", "offset_neg", "trim_0", "trim_127"}
-
-
-def test_deck_without_control_section_fails():
-    text = offset_deck().split(".control")[0]
-    with pytest.raises(bench.BenchError):
-        bench.build_deck(text, "/root", "h", "n", bench.cases())
-
-
-def test_deck_missing_a_level_fails():
-    text = offset_deck().replace(".include ../circuits/summer.spice", "")
-    with pytest.raises(bench.BenchError):
-        bench.build_deck(text, "/root", "h", "n", bench.cases())
+def test_cases_read_both_pins_at_code_64():
+    schedule = post.trim_schedule()
+    assert [schedule[bench.CASES[side]][1] for side in ("pos", "neg")] == [64, 64]
+    assert bench.PINS_FS == {"pos": 0.5, "neg": -0.9}
 
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
-def write_run(directory, name, d2w, cycles=12, period=1.953125e-6, vdd=1.8):
-    # w steps by a constant second difference once a cycle, read late in phase 1
-    samples = []
-    w = 0.0
-    slope = 0.0
-    for n in range(cycles):
+SCHEDULE = {"a": (10, 64), "b": (18, 64), "c": (26, 0), "d": (34, 127)}
+
+
+def write_run(directory, d2, count=41, period=1.953125e-6, vdd=1.8):
+    # w follows each case's second difference through its window, read late in phase 1
+    w = np.full(count, 0.7)
+    for case, (first, _) in SCHEDULE.items():
+        n = np.arange(min(6, max(count - first, 0)))
+        w[first:first + n.size] = 0.5 * d2[case] * n ** 2
+    samples = [(0.0, 0.0, 0.0, 0.0)]
+    for cycle in range(count):
         for fraction in np.linspace(0, 1, 40, endpoint=False):
-            t = (n + fraction) * period
             clk = vdd if fraction < 0.5 else 0.0
-            samples.append((t, clk, w / 2, -w / 2))
-        slope += d2w
-        w += slope
-    with open(os.path.join(directory, name), "w") as handle:
+            samples.append(((cycle + 1 + fraction) * period, clk, w[cycle] / 2, -w[cycle] / 2))
+    with open(os.path.join(directory, "trim_step.dat"), "w") as handle:
         handle.write("time clk wp wn\n")
         for row in samples:
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
@@ -84,36 +70,35 @@ def write_run(directory, name, d2w, cycles=12, period=1.953125e-6, vdd=1.8):
 
 def test_offset_and_trim_step_from_known_second_differences(tmp_path):
     g = 2 / 3
-    write_run(tmp_path, "offset_pos.dat", g * 3e-3)
-    write_run(tmp_path, "offset_neg.dat", g * -1e-3)
-    write_run(tmp_path, "trim_0.dat", g * (3e-3 - 64 * 300e-6))
-    write_run(tmp_path, "trim_127.dat", g * (3e-3 + 63 * 300e-6))
-    offsets, trim_lsb = bench.measure(str(tmp_path), 1.8)
+    write_run(tmp_path, {"a": g * 3e-3, "b": g * -1e-3, "c": g * (3e-3 - 64 * 300e-6),
+                         "d": g * (3e-3 + 63 * 300e-6)})
+    offsets, trim_lsb = bench.measure(str(tmp_path), 1.8, SCHEDULE)
     assert offsets["pos"] == pytest.approx(3e-3, rel=1e-3)
     assert offsets["neg"] == pytest.approx(-1e-3, rel=1e-3)
     assert trim_lsb == pytest.approx(300e-6, rel=1e-3)
 
 
-def test_swapped_trim_runs_fail(tmp_path):
-    write_run(tmp_path, "offset_pos.dat", 0.0)
-    write_run(tmp_path, "offset_neg.dat", 0.0)
-    write_run(tmp_path, "trim_0.dat", 1e-3)
-    write_run(tmp_path, "trim_127.dat", -1e-3)
+def test_swapped_trim_cases_fail(tmp_path):
+    write_run(tmp_path, {"a": 0.0, "b": 0.0, "c": 1e-3, "d": -1e-3})
     with pytest.raises(MeasureError):
-        bench.measure(str(tmp_path), 1.8)
+        bench.measure(str(tmp_path), 1.8, SCHEDULE)
 
 
 def test_missing_run_fails(tmp_path):
-    write_run(tmp_path, "offset_pos.dat", 0.0)
     with pytest.raises((MeasureError, OSError)):
-        bench.measure(str(tmp_path), 1.8)
+        bench.measure(str(tmp_path), 1.8, SCHEDULE)
+
+
+def test_short_run_fails(tmp_path):
+    write_run(tmp_path, {case: 0.0 for case in SCHEDULE}, count=30)
+    with pytest.raises(MeasureError, match="too few"):
+        bench.measure(str(tmp_path), 1.8, SCHEDULE)
 
 
 def test_garbled_run_fails(tmp_path):
-    for name in ("offset_pos.dat", "offset_neg.dat", "trim_0.dat", "trim_127.dat"):
-        (tmp_path / name).write_text("time clk wp wn\n0 1.8 nan\n")
+    (tmp_path / "trim_step.dat").write_text("time clk wp wn\n0 1.8 nan\n")
     with pytest.raises((MeasureError, ValueError)):
-        bench.measure(str(tmp_path), 1.8)
+        bench.measure(str(tmp_path), 1.8, SCHEDULE)
 
 
 def test_worst_keeps_the_sign_in_both_orders():

@@ -336,72 +336,77 @@ def test_summer_impulse_needs_a_ramp(tmp_path, monkeypatch, capsys):
 # trim_step
 # ----------------------------------------------------------------------------
 
-def trim_record(d2, count=11, last=0.9):
-    n = np.arange(count)
-    w = np.where(n >= 4, 0.02 + 0.5 * d2 * (n - 4) ** 2 - 0.001 * (n - 4), 0.0)
-    if last is not None:
-        w[-1] = last
+SCHEDULE = {"a": (10, 64), "b": (18, 64), "c": (26, 0), "d": (34, 127)}
+
+
+def trim_record(d2, schedule=SCHEDULE, count=40, junk=0.9):
+    # w follows a parabola of the case's second difference through each read window and
+    # holds a wild value everywhere else.
+    w = np.full(count, junk)
+    for case, (first, _) in schedule.items():
+        n = np.arange(6)
+        w[first:first + 6] = 0.02 + 0.5 * d2[case] * n ** 2 - 0.001 * n
     return cycle_record(count, held={"wp": (0.8 + w / 2, 0.8 + w / 2 + 0.1), "wn": (0.8 - w / 2, 0.8)})
 
 
+KNOWN = {"a": -0.8e-3, "b": 0.2e-3, "c": -13.3e-3, "d": 13.1e-3}
+
+
 def test_trim_step(tmp_path, monkeypatch, capsys):
-    steps = {0: -13.3e-3, 64: 0.2e-3, 127: 13.1e-3}
-    for code, d2 in steps.items():
-        write_wrdata(tmp_path / f"trim_{code}.dat", trim_record(d2))
+    write_wrdata(tmp_path / "trim_step.dat", trim_record(KNOWN))
     status, figures, _ = run_post("trim_step", tmp_path, monkeypatch, capsys)
     assert status == 0
     assert figures["d2w_code0_mv"] == pytest.approx(-13.3, abs=1e-5)
     assert figures["d2w_code64_mv"] == pytest.approx(0.2, abs=1e-5)
     assert figures["d2w_code127_mv"] == pytest.approx(13.1, abs=1e-5)
+    assert figures["d2w_startup_mv"] == pytest.approx(-1.0, abs=1e-5)
     assert figures["trim_lsb_uv"] == pytest.approx(26.4e-3 / 127 / G * 1e6, rel=1e-5)
+    assert figures["trim_high_mv"] == pytest.approx(12.9 / G, rel=1e-5)
+    assert figures["trim_low_mv"] == pytest.approx(-13.5 / G, rel=1e-5)
 
 
-def test_trim_step_reads_cycles_4_to_9_of_any_long_enough_record(tmp_path, monkeypatch, capsys):
-    # The decks end after cycle 9; a longer record with a wild cycle 10 must give the same figure.
-    steps = {0: -13.3e-3, 64: -0.8e-3, 127: 13.1e-3}
-    figures = []
-    for count, last in ((10, None), (11, 0.9)):
-        for code, d2 in steps.items():
-            write_wrdata(tmp_path / f"trim_{code}.dat", trim_record(d2, count=count, last=last))
-        figures.append(run_post("trim_step", tmp_path, monkeypatch, capsys)[1])
-    short, long = figures
-    assert short == long
-    assert short["d2w_code64_mv"] == pytest.approx(-0.8, abs=1e-5)
+def test_trim_step_reads_the_deck_schedule():
+    assert post.trim_schedule() == SCHEDULE
+
+
+def test_trim_step_moves_with_its_schedule(tmp_path):
+    # A schedule two cycles later reads other cycles of the same record.
+    later = {case: (first + 2, code) for case, (first, code) in SCHEDULE.items()}
+    write_wrdata(tmp_path / "trim_step.dat", trim_record(KNOWN, later, count=42))
+    bench = post.Bench(tmp_path, VDD)
+    assert post.trim_cases(bench, later) == pytest.approx(KNOWN, abs=1e-8)
+    assert post.trim_cases(bench, SCHEDULE)["b"] != pytest.approx(KNOWN["b"], abs=1e-5)
+
+
+def test_trim_step_schedule_from_a_deck(tmp_path):
+    deck = (ROOT / "benches" / "trim_step.sp").read_text()
+    changed = tmp_path / "trim_step.sp"
+    changed.write_text(deck.replace(".param first=10 segment=8", ".param first=12 segment=9"))
+    assert post.trim_schedule(str(changed))["d"] == (39, 127)
+    changed.write_text(deck.replace(".param first=10 segment=8", ".param segment=8"))
+    with pytest.raises(MeasureError):
+        post.trim_schedule(str(changed))
 
 
 def test_trim_step_failures(tmp_path, monkeypatch, capsys):
-    write_wrdata(tmp_path / "trim_0.dat", trim_record(-13.3e-3))
-    write_wrdata(tmp_path / "trim_127.dat", trim_record(13.1e-3))
     status, _, error = run_post("trim_step", tmp_path, monkeypatch, capsys)
-    assert status != 0 and "trim_64.dat" in error
-    write_wrdata(tmp_path / "trim_64.dat", trim_record(0.0, count=8))
+    assert status != 0 and "trim_step.dat" in error
+    record = trim_record(KNOWN)
+    cut = record["time"] < FIRST + 38 * PERIOD
+    write_wrdata(tmp_path / "trim_step.dat", {name: values[cut] for name, values in record.items()})
     status, _, error = run_post("trim_step", tmp_path, monkeypatch, capsys)
     assert status != 0 and "too few" in error
+    (tmp_path / "trim_step.dat").write_text("time clk wp wn\n0 0 0.8\n")
+    status, _, _ = run_post("trim_step", tmp_path, monkeypatch, capsys)
+    assert status != 0
 
 
-# ----------------------------------------------------------------------------
-# offset
-# ----------------------------------------------------------------------------
-
-# The calibration bench reads its four records through post.offset, and no bench runs it alone.
-@pytest.mark.parametrize("d2", [-3.1e-3, 2.4e-3])
-def test_offset_input_referred(tmp_path, d2):
-    write_wrdata(tmp_path / "offset_pos.dat", trim_record(d2))
-    figures = post.offset(post.Bench(tmp_path, VDD), "offset_pos.dat")
-    assert figures["d2w_mv"] == pytest.approx(d2 * 1e3, abs=1e-5)
-    assert figures["offset_mv"] == pytest.approx(d2 / G * 1e3, abs=1e-5)
-
-
-def test_offset_failures(tmp_path):
-    bench = post.Bench(tmp_path, VDD)
-    with pytest.raises(MeasureError, match="offset_pos.dat"):
-        post.offset(bench, "offset_pos.dat")
-    write_wrdata(tmp_path / "offset_pos.dat", trim_record(1e-3, count=8))
-    with pytest.raises(MeasureError, match="too few"):
-        post.offset(bench, "offset_pos.dat")
-    (tmp_path / "offset_pos.dat").write_text("time clk wp wn\n0 0 0.8\n")
-    with pytest.raises(MeasureError):
-        post.offset(bench, "offset_pos.dat")
+@pytest.mark.parametrize("codes", [(64, 64, 127, 0), (0, 64, 64, 127), (64, 64, 0, 126)])
+def test_trim_step_refuses_other_codes(tmp_path, codes):
+    schedule = {case: (SCHEDULE[case][0], code) for case, code in zip("abcd", codes)}
+    write_wrdata(tmp_path / "trim_step.dat", trim_record(KNOWN))
+    with pytest.raises(MeasureError, match="codes"):
+        post.trim_cases(post.Bench(tmp_path, VDD), schedule)
 
 
 def test_offset_is_no_bench_of_its_own(tmp_path, monkeypatch, capsys):

@@ -24,6 +24,14 @@ RAIL_BAND    = 0.10    # logic level tolerance, fraction of vdd
 MIN_STEP_V   = 0.1     # smallest step a settling figure accepts
 MIN_SETTLED  = 8       # valid samples a start-up record must end with
 
+# Start-up settling
+CM_TOLERANCE   = 0.01  # common mode, fraction of its final value
+CMFB_TOLERANCE = 5e-3  # CMFB control node, V
+AVERAGE_CYCLES = 2     # running-mean window
+FINAL_CYCLES   = 16    # cycles at the end of the record that give the final value
+GRID_STEPS     = 64    # running-mean points a cycle
+LOOP_LIMIT     = 0.02  # recurrence residual of a valid cycle, FS
+
 
 class MeasureError(ValueError):
     pass
@@ -219,6 +227,106 @@ def startup_time(instants, valid, min_settled=MIN_SETTLED):
     if valid.size - first < min_settled:
         raise MeasureError(f"only {valid.size - first} valid samples at the end, need {min_settled}")
     return float(instants[first])
+
+
+def supply_clock_cycles(t, clk, supply, vdd):
+    # The clock driver ramps with the supply, so its edges are taken at half the supply of the
+    # moment, and only from where the supply has passed half its final value and the clock
+    # buffers switch cleanly. Below that a crossing near zero volts can be numerical noise.
+    t = np.asarray(t, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    rises = rising_edges(t, np.asarray(clk, dtype=float) - supply / 2, 0.0)
+    powered = rising_edges(t, supply, vdd / 2)
+    if powered.size:
+        rises = rises[rises >= powered[0]]
+    if rises.size < 2:
+        raise MeasureError("fewer than two rising clock edges with the supply up")
+    period = float(np.median(np.diff(rises)))
+    if np.any(np.abs(np.diff(rises) - period) > 0.01 * period):
+        raise MeasureError("clock edges are not evenly spaced")
+    complete = rises[rises + period <= t[-1]]
+    return complete, period
+
+
+def decisions(yp, yn, vdd):
+    # ternary() for a record that starts unpowered, NaN where the bits are no valid level
+    yp_high, yp_low = logic_levels(yp, vdd)
+    yn_high, yn_low = logic_levels(yn, vdd)
+    valid = (yp_high | yp_low) & (yn_high | yn_low) & ~(yp_high & yn_high)
+    y = yp_high.astype(float) - yn_high.astype(float)
+    y[~valid] = np.nan
+    return y
+
+
+def integral(t, v, instants):
+    # Area under the linearly interpolated waveform from t[0], exact at any instant
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if t.size < 2 or np.any(np.diff(t) < 0):
+        raise MeasureError("time does not increase through the record")
+    slack = 1e-9 * (t[-1] - t[0])
+    if instants.size and (instants.min() < t[0] - slack or instants.max() > t[-1] + slack):
+        raise MeasureError("integration instant outside the record")
+    instants = np.clip(instants, t[0], t[-1])
+    area = np.concatenate([[0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)])
+    index = np.clip(np.searchsorted(t, instants, side="right") - 1, 0, t.size - 2)
+    value = np.interp(instants, t, v)
+    return area[index] + (instants - t[index]) * (v[index] + value) / 2
+
+
+def running_mean(t, v, window, instants):
+    instants = np.asarray(instants, dtype=float)
+    return (integral(t, v, instants + window / 2) - integral(t, v, instants - window / 2)) / window
+
+
+def settling_instant(t, v, period, tolerance, relative=False, final_cycles=FINAL_CYCLES,
+                     average_cycles=AVERAGE_CYCLES, steps=GRID_STEPS):
+    # The switched branches and the ping-pong pairs repeat every two cycles, so a running mean
+    # over two cycles removes their ripple and leaves the settling. The final value is the mean
+    # over the last final_cycles, and it must not drift between their two halves.
+    t = np.asarray(t, dtype=float)
+    window = average_cycles * period
+    span = final_cycles * period
+    if t.size < 2 or t[-1] - t[0] < span + window:
+        raise MeasureError(f"record shorter than {final_cycles + average_cycles} cycles")
+
+    # Final value and drift
+    end = t[-1]
+    areas = integral(t, v, [end - span, end - span / 2, end])
+    final = (areas[2] - areas[0]) / span
+    limit = tolerance * abs(final) if relative else tolerance
+    if not limit > 0:
+        raise MeasureError(f"final value {final:.4g} V gives no tolerance band")
+    drift = (areas[2] - 2 * areas[1] + areas[0]) / (span / 2)
+    if abs(drift) > limit / 2:
+        raise MeasureError(f"still drifts by {drift:.4g} V over the last {final_cycles} cycles")
+
+    # Last exit from the band
+    grid = np.arange(t[0] + window / 2, end - window / 2, period / steps)
+    deviation = running_mean(t, v, window, grid) - final
+    outside = np.nonzero(~(np.abs(deviation) <= limit))[0]
+    if outside.size == 0:
+        return float(grid[0]), float(final)
+    last = outside[-1]
+    if grid[last] >= end - span:
+        raise MeasureError(f"outside {limit:.4g} V of its final {final:.4g} V "
+                           f"in the last {final_cycles} cycles")
+    level = math.copysign(limit, deviation[last])
+    fraction = (level - deviation[last]) / (deviation[last + 1] - deviation[last])
+    return float(grid[last] + fraction * (grid[last + 1] - grid[last])), float(final)
+
+
+def loop_valid(res_w, res_v, limit=LOOP_LIMIT):
+    # Validity of each cycle for startup_time(). The first cycle has no residual and the
+    # last no res_w, so each is judged on what it has. A NaN is invalid.
+    res_w = np.asarray(res_w, dtype=float)
+    res_v = np.asarray(res_v, dtype=float)
+    valid = np.ones(res_w.size, dtype=bool)
+    valid[0] = False
+    valid[1:-1] &= np.abs(res_w[1:-1]) <= limit
+    valid[1:] &= np.abs(res_v[1:]) <= limit
+    return valid
 
 
 # ----------------------------------------------------------------------------

@@ -260,6 +260,133 @@ def test_valid_state_each_condition():
     assert not measure.valid_state(vdd=1.8, **wide)
 
 
+def ramped_clock(period, count, ramp, vdd=1.8, step=None):
+    # Clock of 2 % edges whose high level follows a supply ramp from zero
+    step = step or period / 50
+    t = np.arange(0.0, count * period + step / 2, step)
+    supply = vdd * np.clip(t / ramp, 0, 1)
+    phase = t / period - np.floor(t / period)
+    unit = np.clip(np.minimum(phase / 0.02, (0.52 - phase) / 0.02), 0, 1)
+    return t, supply * unit, supply
+
+
+def test_supply_clock_cycles_from_half_supply():
+    t, clk, supply = ramped_clock(1.0, 12, ramp=2.6)
+    rises, period = measure.supply_clock_cycles(t, clk, supply, 1.8)
+    assert period == pytest.approx(1.0)
+    assert rises == pytest.approx(np.arange(2, 11) + 0.01, abs=1e-4)
+
+
+def test_supply_clock_cycles_ignore_noise_before_the_supply():
+    t, clk, supply = ramped_clock(1.0, 12, ramp=2.6)
+    clk[1:6] = [1e-6, -1e-6, 1e-6, -1e-6, 1e-6]
+    rises, _ = measure.supply_clock_cycles(t, clk, supply, 1.8)
+    assert rises[0] == pytest.approx(2.01, abs=1e-4)
+
+
+def test_supply_clock_cycles_uneven_or_absent():
+    t, clk, supply = ramped_clock(1.0, 12, ramp=2.6)
+    late = (t > 6.0) & (t < 6.2)
+    clk[late] = 0.0
+    with pytest.raises(MeasureError, match="evenly"):
+        measure.supply_clock_cycles(t, clk, supply, 1.8)
+    with pytest.raises(MeasureError, match="fewer than two"):
+        measure.supply_clock_cycles(t, np.zeros(t.size), supply, 1.8)
+
+
+def test_decisions_mark_invalid_bits():
+    yp = np.array([1.8, 0.0, 0.0, 0.9, 1.8, 0.05])
+    yn = np.array([0.0, 0.0, 1.8, 0.0, 1.8, 1.75])
+    y = measure.decisions(yp, yn, 1.8)
+    assert y[[0, 1, 2, 5]].tolist() == [1.0, 0.0, -1.0, -1.0]
+    assert np.isnan(y[3]) and np.isnan(y[4])
+
+
+def test_integral_exact_between_samples():
+    t = np.array([0.0, 1.0, 3.0])
+    v = np.array([0.0, 2.0, 0.0])
+    assert measure.integral(t, v, [0.0, 0.5, 1.0, 2.0, 3.0]) == pytest.approx([0.0, 0.25, 1.0, 2.5, 3.0])
+    with pytest.raises(MeasureError, match="outside"):
+        measure.integral(t, v, [3.1])
+    with pytest.raises(MeasureError, match="increase"):
+        measure.integral(t[::-1], v, [1.0])
+
+
+def test_running_mean_of_ramp_and_ripple():
+    t = np.linspace(0.0, 10.0, 1001)
+    assert measure.running_mean(t, 3 * t, 2.0, [1.0, 4.37, 9.0]) == pytest.approx([3.0, 13.11, 27.0])
+    ripple = 0.5 + np.sin(2 * np.pi * t) + 0.3 * np.sin(np.pi * t)
+    assert measure.running_mean(t, ripple, 2.0, [1.0, 3.33, 7.9]) == pytest.approx(0.5, abs=1e-12)
+
+
+def settling_wave(period=1.0, count=48, final=0.45, start=0.0, t0=3.0, tau=2.0, ripple=0.02, step=None):
+    # An exponential approach from start to final from t0, under a ripple at the clock
+    # rate and half of it that is far larger than 1 % of final.
+    step = step or period / 40
+    t = np.arange(0.0, count * period + step / 2, step)
+    v = np.where(t < t0, start, final + (start - final) * np.exp(-np.maximum(t - t0, 0) / tau))
+    v = v + ripple * (np.sin(2 * np.pi * t / period) + np.sin(np.pi * t / period))
+    return t, v
+
+
+def expected_instant(limit, final=0.45, start=0.0, t0=3.0, tau=2.0, window=2.0):
+    # The running mean over the window scales the exponential by sinh(x)/x, x = window/(2 tau).
+    x = window / (2 * tau)
+    return t0 + tau * np.log(abs(start - final) * np.sinh(x) / x / limit)
+
+
+@pytest.mark.parametrize("start", [0.0, 0.9])
+def test_settling_instant_relative(start):
+    t, v = settling_wave(start=start)
+    instant, final = measure.settling_instant(t, v, 1.0, 0.01, relative=True)
+    assert final == pytest.approx(0.45, abs=1e-5)
+    assert instant == pytest.approx(expected_instant(0.0045, start=start), abs=2e-4)
+
+
+def test_settling_instant_absolute_and_tolerance_scale():
+    t, v = settling_wave(final=0.58, tau=1.5)
+    instant, _ = measure.settling_instant(t, v, 1.0, 5e-3)
+    assert instant == pytest.approx(expected_instant(5e-3, final=0.58, tau=1.5), abs=2e-4)
+    looser, _ = measure.settling_instant(t, v, 1.0, 10e-3)
+    assert instant - looser == pytest.approx(1.5 * np.log(2), abs=2e-4)
+
+
+def test_settling_instant_settled_throughout():
+    t = np.linspace(0.0, 48.0, 1921)
+    instant, final = measure.settling_instant(t, np.full(t.size, 0.8), 1.0, 0.01, relative=True)
+    assert instant == pytest.approx(1.0) and final == pytest.approx(0.8)
+
+
+def test_settling_instant_late_excursion():
+    t, v = settling_wave()
+    v = v + np.where((t > 27.0) & (t < 29.0), 0.02, 0.0)
+    instant, _ = measure.settling_instant(t, v, 1.0, 0.01, relative=True)
+    assert instant == pytest.approx(29.5375, abs=1e-3)
+
+
+def test_settling_instant_never_settles():
+    t, v = settling_wave()
+    wander = v + 0.01 * np.sin(2 * np.pi * t / 7.0)
+    with pytest.raises(MeasureError, match="last 16 cycles"):
+        measure.settling_instant(t, wander, 1.0, 0.01, relative=True)
+    drifting = v + 0.02 * t / 48
+    with pytest.raises(MeasureError, match="drifts"):
+        measure.settling_instant(t, drifting, 1.0, 0.01, relative=True)
+    with pytest.raises(MeasureError, match="no tolerance"):
+        measure.settling_instant(t, np.zeros(t.size), 1.0, 0.01, relative=True)
+    with pytest.raises(MeasureError, match="shorter"):
+        measure.settling_instant(t[t < 17.5], v[t < 17.5], 1.0, 0.01, relative=True)
+
+
+def test_loop_valid_per_cycle():
+    res_w = np.array([np.nan, 0.5, 0.0, 0.019, -0.021, 0.0, 0.0, np.nan])
+    res_v = np.array([np.nan, 0.0, np.nan, -0.019, 0.0, 0.0, 0.02, 0.3])
+    assert measure.loop_valid(res_w, res_v).tolist() == [False, False, False, True, False, True, True, False]
+    res_v[-1] = 0.0
+    valid = measure.loop_valid(res_w, res_v)
+    assert valid[-1] and measure.startup_time(np.arange(8.0), valid, min_settled=3) == 5.0
+
+
 # ----------------------------------------------------------------------------
 # Impulse response and second difference
 # ----------------------------------------------------------------------------

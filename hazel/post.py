@@ -17,6 +17,16 @@ TRIM_CODES      = (0, 64, 127)
 SETTLE_READ     = 800e-9
 IMPULSE_IDEAL   = np.array([0.4, 0.5, 0.6, 0.7])
 
+# Start-up common modes: name, nodes averaged, tolerance, relative to the final value
+STARTUP_COMMON_MODES = [
+    ("ota1_input",  ("s1p", "s1n"), measure.CM_TOLERANCE,   True),
+    ("ota1_output", ("wp", "wn"),   measure.CM_TOLERANCE,   True),
+    ("ota1_cmfb",   ("cmfb1",),     measure.CMFB_TOLERANCE, False),
+    ("ota2_input",  ("s2p", "s2n"), measure.CM_TOLERANCE,   True),
+    ("ota2_output", ("op", "on"),   measure.CM_TOLERANCE,   True),
+    ("ota2_cmfb",   ("cmfb2",),     measure.CMFB_TOLERANCE, False),
+]
+
 
 class Bench:
 
@@ -93,19 +103,44 @@ def settling(bench):
 
 
 def startup(bench):
-    names = ["vddn", "clk", "yp", "yn", "wp", "wn", "op", "on", "s1p", "s1n"]
-    data = bench.read("startup.dat", names)
+    columns = ["vddn", "clk", "yp", "yn", "inp", "inn", "wp", "wn", "op", "on",
+               "s1p", "s1n", "cmfb1", "s2p", "s2n", "cmfb2"]
+    data = bench.read("startup.dat", columns)
     t = data["time"]
     ramp = measure.rising_edges(t, data["vddn"], 0.05 * bench.vdd)
     if ramp.size == 0 or data["vddn"][0] >= 0.05 * bench.vdd:
         raise MeasureError("vddn does not ramp up from below 5 % of vdd")
-    rises, period = bench.cycles(data)
+    rises, period = measure.supply_clock_cycles(t, data["clk"], data["vddn"], bench.vdd)
 
-    instants = measure.mid_phase2(rises, period)
-    states = {name: measure.sample(t, data[name], instants) for name in names[2:]}
-    valid = measure.valid_state(vdd=bench.vdd, **states)
-    settled = measure.startup_time(instants, valid)
-    return {"time_us": (settled - ramp[0]) * 1e6}
+    # Common modes of both OTAs
+    settled = {}
+    for name, nodes, tolerance, relative in STARTUP_COMMON_MODES:
+        level = np.mean([data[node] for node in nodes], axis=0)
+        try:
+            settled[name], _ = measure.settling_instant(t, level, period, tolerance, relative)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+
+    # First cycle that follows the loop
+    decide = measure.mid_phase2(rises, period)
+    read = measure.end_of_phase1(rises, period)
+    yp, yn = (measure.sample(t, data[name], decide) for name in ("yp", "yn"))
+    y = measure.decisions(yp, yn, bench.vdd)
+    x = (measure.sample(t, data["inp"], read) - measure.sample(t, data["inn"], read)) / FS
+    w = (measure.sample(t, data["wp"], read) - measure.sample(t, data["wn"], read)) / FS
+    v = 2 * (measure.sample(t, data["op"], read) - measure.sample(t, data["on"], read)) / FS
+    res_w, res_v = measure.loop_residuals(x, w, v, y)
+    try:
+        loop = measure.startup_time(decide, measure.loop_valid(res_w, res_v))
+    except MeasureError as error:
+        raise MeasureError(f"loop recurrences: {error}") from None
+
+    common_mode = max(settled.values())
+    figures = {"time_us":        (max(common_mode, loop) - ramp[0]) * 1e6,
+               "common_mode_us": (common_mode - ramp[0]) * 1e6,
+               "loop_us":        (loop - ramp[0]) * 1e6}
+    figures.update({f"{name}_us": (instant - ramp[0]) * 1e6 for name, instant in settled.items()})
+    return figures
 
 
 def summer_impulse(bench):

@@ -261,45 +261,158 @@ def test_settling_failures(tmp_path, monkeypatch, capsys):
 # startup
 # ----------------------------------------------------------------------------
 
-def startup_record(bad_cycles, count=20):
-    ok = np.ones(count)
-    wp_cm = np.where(np.isin(np.arange(count), bad_cycles["w"]), 1.0, 0.8)
-    yp_level = np.where(np.isin(np.arange(count), bad_cycles["y"]), VDD / 2, VDD)
-    columns = cycle_record(
-        count,
-        held={"wp": (wp_cm + 0.1, wp_cm + 0.1), "wn": (wp_cm - 0.1, wp_cm - 0.1),
-              "op": (0.85 * ok, 0.8 * ok), "on": (0.75 * ok, 0.8 * ok),
-              "s1p": (0.46 * ok, 0.46 * ok), "s1n": (0.44 * ok, 0.44 * ok)},
-        bits={"yp": yp_level, "yn": np.zeros(count)})
-    time = columns["time"]
-    columns["vddn"] = np.interp(time, [0, FIRST, FIRST + 5e-6], [0, 0, VDD])
+RAMP = 5e-6
+
+# Common mode: nodes, final value, start, t0, tau, relative tolerance
+STARTUP_SETTLING = {
+    "ota1_input":  (("s1p", "s1n"), 0.44, 0.0,  4.5e-6, 1.5e-6, True),
+    "ota1_output": (("wp", "wn"),   0.81, 1.6,  4.5e-6, 2.0e-6, True),
+    "ota1_cmfb":   (("cmfb1",),     0.58, 0.0,  2.0e-6, 1.0e-6, False),
+    "ota2_input":  (("s2p", "s2n"), 0.45, 0.0,  4.5e-6, 1.0e-6, True),
+    "ota2_output": (("op", "on"),   0.80, 0.0,  2.0e-6, 2.0e-6, True),
+    "ota2_cmfb":   (("cmfb2",),     0.57, 0.0,  2.0e-6, 0.5e-6, False),
+}
+
+
+def startup_grid(count):
+    # 32 points a cycle and the clock's edges, the same in every cycle
+    offsets = np.unique(np.concatenate([np.arange(32) * PERIOD / 32, [2e-9, PERIOD / 2, PERIOD / 2 + 2e-9]]))
+    return np.concatenate([(PERIOD * np.arange(count)[:, None] + offsets).ravel(), [count * PERIOD]])
+
+
+def approach(t, final, start, t0, tau):
+    return np.where(t < t0, start, final + (start - final) * np.exp(-np.maximum(t - t0, 0) / tau))
+
+
+def settled_instant(final, start, t0, tau, relative):
+    # Where the two-cycle running mean of approach() comes within the tolerance
+    limit = 0.01 * final if relative else 5e-3
+    x = PERIOD / tau
+    return t0 + tau * np.log(abs(start - final) * np.sinh(x) / x / limit)
+
+
+def startup_record(count=64, loop_from=4, settling=None, ripple=0.02):
+    # Clock from t = 0 at the supply's level, the loop on its recurrences from cycle
+    # loop_from, and every common mode an exponential under a ripple at the clock rate
+    # and half of it, which the running mean must remove.
+    settling = {**STARTUP_SETTLING, **(settling or {})}
+    t = startup_grid(count)
+    vdd = VDD * np.clip(t / RAMP, 0, 1)
+    phase = t / PERIOD - np.floor(t / PERIOD)
+    edge = 2e-9 / PERIOD
+    clk = vdd * np.clip(np.minimum(phase / edge, (0.5 + edge - phase) / edge), 0, 1)
+    cycle = np.minimum(np.floor(t / PERIOD + 1e-9).astype(int), count - 1)
+    ripple_wave = ripple * (np.sin(2 * np.pi * t / PERIOD) + np.sin(np.pi * t / PERIOD))
+
+    x, w, v, y = full_ideal_loop(0.25, count, g=G)
+    w = w.copy()
+    w[:max(loop_from - 1, 0)] += 0.3 * (-1.0) ** np.arange(max(loop_from - 1, 0))
+    bit_level = np.where(np.arange(count) < 2, VDD / 2, VDD)
+    columns = {"time": t, "vddn": vdd, "clk": clk,
+               "yp": (bit_level * (y > 0))[cycle], "yn": (bit_level * (y < 0))[cycle],
+               "inp": np.full(t.size, 0.8 + x[0] * FS / 2), "inn": np.full(t.size, 0.8 - x[0] * FS / 2)}
+    differential = {"wp": w * FS / 2, "wn": -w * FS / 2, "op": v * FS / 4, "on": -v * FS / 4,
+                    "s1p": 0.02 * w, "s1n": -0.02 * w, "s2p": 0.02 * v, "s2n": -0.02 * v}
+    for nodes, final, start, t0, tau, _ in settling.values():
+        level = approach(t, final, start, t0, tau) + ripple_wave
+        for node in nodes:
+            columns[node] = level + differential.get(node, np.zeros(count))[cycle]
     return columns
 
 
-@pytest.mark.parametrize("bad, settled", [({"w": [0, 1, 2], "y": [5]}, 6),
-                                          ({"w": [9], "y": [0, 1, 2, 3]}, 10)])
-def test_startup_time(tmp_path, monkeypatch, capsys, bad, settled):
-    write_wrdata(tmp_path / "startup.dat", startup_record(bad))
+def startup_expected(loop_from=4, settling=None):
+    settling = {**STARTUP_SETTLING, **(settling or {})}
+    ramp_point = 0.05 * RAMP
+    instants = {name: settled_instant(*values[1:]) - ramp_point for name, values in settling.items()}
+    loop = loop_from * PERIOD + 1e-9 + 0.75 * PERIOD - ramp_point
+    return instants, loop
+
+
+def check_startup(figures, loop_from=4, settling=None):
+    instants, loop = startup_expected(loop_from, settling)
+    for name, instant in instants.items():
+        assert figures[f"{name}_us"] == pytest.approx(instant * 1e6, abs=2e-3), name
+    assert figures["loop_us"] == pytest.approx(loop * 1e6, abs=2e-3)
+    assert figures["common_mode_us"] == pytest.approx(max(instants.values()) * 1e6, abs=2e-3)
+    assert figures["time_us"] == pytest.approx(max(*instants.values(), loop) * 1e6, abs=2e-3)
+
+
+def test_startup_common_mode_tail_after_clear(tmp_path, monkeypatch, capsys):
+    # The loop is valid from cycle 3, just after a clear released at 4.5 us, while
+    # OTA1's output common mode comes down from the supply until about 27 us.
+    settling = {"ota1_output": (("wp", "wn"), 0.81, 1.6, 4.5e-6, 5e-6, True)}
+    write_wrdata(tmp_path / "startup.dat", startup_record(loop_from=3, settling=settling))
     status, figures, _ = run_post("startup", tmp_path, monkeypatch, capsys)
     assert status == 0
-    t_ramp = FIRST + 0.05 * 5e-6
-    instant = FIRST + settled * PERIOD + 1e-9 + 0.75 * PERIOD
-    assert figures["time_us"] == pytest.approx((instant - t_ramp) * 1e6, abs=1e-4)
+    check_startup(figures, loop_from=3, settling=settling)
+    assert figures["time_us"] == pytest.approx(figures["ota1_output_us"])
+    assert figures["time_us"] > figures["loop_us"] + 15
 
 
-@pytest.mark.parametrize("bad", [{"w": [19], "y": []}, {"w": [], "y": [14]}])
-def test_startup_failures(tmp_path, monkeypatch, capsys, bad):
-    write_wrdata(tmp_path / "startup.dat", startup_record(bad))
-    status, figures, error = run_post("startup", tmp_path, monkeypatch, capsys)
-    assert status != 0 and figures == {} and error.strip()
+@pytest.mark.parametrize("loop_from", [5, 13])
+def test_startup_loop_valid_from_known_cycle(tmp_path, monkeypatch, capsys, loop_from):
+    write_wrdata(tmp_path / "startup.dat", startup_record(loop_from=loop_from))
+    status, figures, _ = run_post("startup", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    check_startup(figures, loop_from=loop_from)
+    if loop_from == 13:
+        assert figures["time_us"] == pytest.approx(figures["loop_us"])
 
 
-def test_startup_needs_ramp(tmp_path, monkeypatch, capsys):
-    record = startup_record({"w": [0], "y": []})
-    record["vddn"] = np.full(record["time"].size, VDD)
+@pytest.mark.parametrize("taus", [(6e-6, 3e-6), (3e-6, 6e-6)])
+def test_startup_later_ota_wins(tmp_path, monkeypatch, capsys, taus):
+    settling = {"ota1_input": (("s1p", "s1n"), 0.44, 0.0, 4.5e-6, taus[0], True),
+                "ota2_output": (("op", "on"), 0.80, 0.0, 4.5e-6, taus[1], True)}
+    write_wrdata(tmp_path / "startup.dat", startup_record(settling=settling))
+    status, figures, _ = run_post("startup", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    check_startup(figures, settling=settling)
+    later = "ota1_input" if taus[0] > taus[1] else "ota2_output"
+    assert figures["time_us"] == pytest.approx(figures[f"{later}_us"])
+
+
+def test_startup_other_supply(tmp_path, monkeypatch, capsys):
+    record = startup_record()
+    for name in ("vddn", "clk", "yp", "yn"):
+        record[name] = record[name] * 1.62 / VDD
     write_wrdata(tmp_path / "startup.dat", record)
-    status, _, error = run_post("startup", tmp_path, monkeypatch, capsys)
-    assert status != 0 and "ramp" in error
+    status, figures, _ = run_post("startup", tmp_path, monkeypatch, capsys, vdd=1.62)
+    assert status == 0
+    check_startup(figures)
+
+
+@pytest.mark.parametrize("case, reason", [("absent", "No such file"), ("garbled", "not a number"),
+                                          ("drop", "missing columns cmfb2"),
+                                          ("truncated", "ota1_input: still drifts"),
+                                          ("never", "ota2_input: outside .* last 16 cycles"),
+                                          ("drift", "ota1_cmfb: still drifts"),
+                                          ("loop_end", "loop recurrences: record ends"),
+                                          ("no_ramp", "does not ramp")])
+def test_startup_failures(tmp_path, monkeypatch, capsys, case, reason):
+    record = startup_record(count=20 if case == "truncated" else 64)
+    t = record["time"]
+    if case == "drop":
+        record.pop("cmfb2")
+    if case == "never":
+        wander = 0.01 * np.sin(2 * np.pi * t / (8 * PERIOD))
+        record["s2p"] = record["s2p"] + wander
+        record["s2n"] = record["s2n"] + wander
+    if case == "drift":
+        record["cmfb1"] = record["cmfb1"] + 0.02 * t / t[-1]
+    if case == "loop_end":
+        late = t >= t[-1] - 2 * PERIOD
+        record["op"][late] += 0.025
+        record["on"][late] -= 0.025
+    if case == "no_ramp":
+        record["vddn"] = np.full(t.size, VDD)
+    if case == "garbled":
+        shutil.copy(CASES / "garbled.dat", tmp_path / "startup.dat")
+    elif case != "absent":
+        write_wrdata(tmp_path / "startup.dat", record)
+    status, figures, error = run_post("startup", tmp_path, monkeypatch, capsys)
+    assert status != 0
+    assert figures == {}
+    assert re.search(reason, error), error
 
 
 # ----------------------------------------------------------------------------

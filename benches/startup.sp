@@ -7,8 +7,8 @@ Hazel-Sigma start-up from a supply ramp
 
 .param xin=0.25 short=0 trim=64
 .param period=1.953125u ramp=5u
-* The last 16 cycles give the final values. They start at 94 us, well past the specification's 50 us.
-.param tstop={64*period}
+* The last 16 cycles give the final values. They start at 62.5 us, past the specification's 50 us.
+.param tstop={48*period}
 
 * ----------------------------------------------------------------------------
 * Supplies and references

@@ -12,7 +12,7 @@ from hazel import bench_model, blocks, post
 from hazel.blocks import BlockError
 from hazel.measure import MeasureError
 from model.figures import FigureError
-from model.parameters import Parameters, ParameterError
+from model.parameters import Parameters, ParameterError, no_mismatch
 
 XIN        = -0.5
 CLEAR_EDGES = 4       # clock edges that the modulator deck holds under clear
@@ -21,7 +21,8 @@ CLEAR_EDGES = 4       # clock edges that the modulator deck holds under clear
 def block_parameters(corner):
     # The transistor run has no device noise and no mismatch, so the model gets neither, and
     # the comparators are read with the kit's mismatch off.
-    parameters = {"temp_c": corner.temp_c, "cap_sigma": 0.0, "trim_lsb_v": bench_model.TRIM_LSB_DESIGN_V}
+    parameters = {"temp_c": corner.temp_c, "cap_sigma": no_mismatch(),
+                  "trim_lsb_v": bench_model.TRIM_LSB_DESIGN_V}
     values, _ = bench_model.amplifiers(corner)
     parameters.update(values)
     values, _ = bench_model.noise(corner)

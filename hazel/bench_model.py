@@ -9,24 +9,30 @@ import sys
 import time
 
 import model.figures
+import model.sweep
 from hazel import blocks
 from hazel.blocks import BlockError
 from hazel.measure import MeasureError
 from model.figures import FigureError
-from model.parameters import Parameters, ParameterError
+from model.loop import CAPACITOR_SEEDS
+from model.parameters import DRAWN_SIDES, Parameters, ParameterError
 
-# Named mismatch seed of the comparator run. The header leaves the kit's mismatch off, and a
-# later MC_MM_SWITCH turns it on with the seed given ahead of the header.
+# Named mismatch seeds of the comparator run and the MIM check. The header leaves the kit's
+# mismatch off, and a later MC_MM_SWITCH turns it on with the seed given ahead of the header.
 SEED_COMPARATOR = 1
+SEED_MIM_CHECK  = 1
 
-# The kit's MIM mismatch coefficient, relative sigma times the square root of the area in
-# um2, as a sign-off mismatch sample applies it (the project's design notes, section 6)
-MIM_MISMATCH = 4.7e-3
+GAIN_DECK   = os.path.join(blocks.BENCHES, "ota_gain.sp")
+CAPS_DECK   = os.path.join(blocks.ROOT, "benches", "caps_transfer.sp")
+RAMP_START  = "tsettle" # the gain deck's parameter where its ramp starts
+OTA2_SPAN_V = 0.4       # OTA2 output swing that its gain is read over, differential
 
-GAIN_DECK     = os.path.join(blocks.BENCHES, "ota_gain.sp")
-RAMP_START    = "tsettle" # the gain deck's parameter where its ramp starts
-OTA2_SPAN_V   = 0.4       # OTA2 output swing that its gain is read over, differential
-UNIT_INSTANCE = "XU11"    # one caps_int1 unit
+# MIM check, units of each size
+CHECK_UNITS = 200
+CHECK_SIZES = {"unit": ("caps_int1.spice", "XU12"), "trim": ("trim_dac.spice", "XCP0")}
+
+# Integrator capacitors as the transfer deck prints them, in fF
+CAPS_PRINTED = ("cs", "ci", "ch1", "ch2a", "ch2b")
 
 # SNDR and DR are taken at code 64, where the trim injects nothing, so the trim step bears on
 # neither and the design value stands in for it. The calibration bench measures the step of
@@ -118,12 +124,16 @@ def noise(corner):
     return parameters, figures
 
 
-def capacitors(corner):
-    text = corner.run(os.path.join(blocks.BENCHES, "caps.sp"), "caps")
-    names = {"cs": "cs", "ci": "ci", "ch1": "ch1", "ch2a": "ch2a", "ch2b": "ch2b"}
-    wanted = [f"c_{short}{side}_ff" for short in names for side in "pn"]
+def transfer_capacitors(text):
+    # Signed effective capacitances, charge onto the node that each one dumps into less the
+    # charge onto the other node, so the model's ratios are the caps_transfer row's.
+    wanted = [f"{name}_{side}_ff" for name in CAPS_PRINTED for side in "pn"]
     values = blocks.parse_figures(text, wanted)
-    parameters = {f"{name}_{side}": values[f"c_{name}{side}_ff"] * 1e-15 for name in names for side in "pn"}
+    return {name[:-3]: values[name] * 1e-15 for name in wanted}
+
+
+def capacitors(corner):
+    parameters = transfer_capacitors(corner.run(CAPS_DECK, "caps_transfer"))
 
     # trim units and the summer from their schematics, at the corner's MIM model
     sizes = blocks.pick_mims(os.path.join(blocks.CIRCUITS, "trim_dac.spice"), blocks.TRIM_MIMS)
@@ -147,12 +157,62 @@ def comparators(corner, mismatch_seed):
     return {"comparator_offset_v": [values["threshold_high_mv"] * 1e-3, values["threshold_low_mv"] * 1e-3]}
 
 
-def cap_sigma():
-    sizes = blocks.schematic_mims(os.path.join(blocks.CIRCUITS, "caps_int1.spice"))
-    if UNIT_INSTANCE.lower() not in sizes:
-        raise BlockError(f"caps_int1 has no unit {UNIT_INSTANCE}")
-    w, l = sizes[UNIT_INSTANCE.lower()]
-    return MIM_MISMATCH / math.sqrt(w * l)
+def cap_sigma(kit):
+    """Relative sigma of each capacitor side that the model draws, from the kit's expression"""
+    units = blocks.drawn_units()
+    return {name: kit.parallel_sigma(units[name]) for name in DRAWN_SIDES}
+
+
+def check_sizes():
+    sizes = {}
+    for name, (circuit, instance) in CHECK_SIZES.items():
+        found = blocks.schematic_mims(os.path.join(blocks.CIRCUITS, circuit))
+        if instance.lower() not in found:
+            raise BlockError(f"{circuit} has no MIM instance {instance}")
+        sizes[name] = found[instance.lower()]
+    return sizes
+
+
+def mim_check(corner, kit):
+    # The kit's draw on CHECK_UNITS units of each size, against the sigma that the model takes
+    sizes = check_sizes()
+    start = time.monotonic()
+    deck = blocks.mismatch_deck("Hazel-Sigma MIM mismatch check", corner.header, sizes, CHECK_UNITS,
+                                SEED_MIM_CHECK)
+    text = blocks.run_ngspice(deck, corner.directory, "mim_check")
+    corner.times["mim_check"] = time.monotonic() - start
+    return blocks.mismatch_check(text, sizes, CHECK_UNITS, kit)
+
+
+# ----------------------------------------------------------------------------
+# Model figures
+# ----------------------------------------------------------------------------
+
+def seed_figures(params, seed):
+    msa = model.sweep.sine_msa(params, capacitor_seed=seed)
+    if msa is None:
+        raise FigureError(f"capacitor seed {seed}: the model clips at the lowest level of the MSA sweep")
+    dr = model.figures.dr_db(params, capacitor_seed=seed)
+    return {
+        "sndr_db":    model.figures.sndr_db(params, capacitor_seed=seed),
+        "dr_db":      dr,
+        "msa_dbfs":   msa,
+        "dr_msa_db":  dr + msa,
+    }
+
+
+def model_figures(params, seeds=CAPACITOR_SEEDS):
+    """Figures of every capacitor seed, then the worst of each over the seeds"""
+    per_seed = {seed: seed_figures(params, seed) for seed in seeds}
+    figures = {}
+    for seed, values in per_seed.items():
+        for name, value in values.items():
+            figures[f"{name}_seed_{seed}"] = value
+    for name in ("sndr_db", "dr_db", "msa_dbfs", "dr_msa_db"):
+        seed, value = model.figures.worst_seed(per_seed, name)
+        figures[name] = value
+        figures[f"{name}_worst_seed"] = float(seed)
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -160,11 +220,13 @@ def cap_sigma():
 # ----------------------------------------------------------------------------
 
 def summary(parameters):
-    # every scalar parameter as a figure, the curve and the comparator pair by their parts
+    # every scalar parameter as a figure, the curve, the comparator pair and the sigmas by their parts
     figures = {name: value for name, value in parameters.items() if isinstance(value, float)}
     figures["ota1_gain_curve_points"] = float(len(parameters["ota1_gain_curve"]))
     figures["comparator_offset_upper_v"] = parameters["comparator_offset_v"][0]
     figures["comparator_offset_lower_v"] = parameters["comparator_offset_v"][1]
+    for name, sigma in parameters["cap_sigma"].items():
+        figures[f"cap_sigma_{name}"] = sigma
     return figures
 
 
@@ -177,8 +239,9 @@ def main():
     start = time.monotonic()
     try:
         corner = Corner()
-        parameters = {"temp_c": corner.temp_c, "cap_sigma": cap_sigma()}
-        figures = {}
+        kit = blocks.Kit(corner.header)
+        parameters = {"temp_c": corner.temp_c, "cap_sigma": cap_sigma(kit)}
+        figures = mim_check(corner, kit)
 
         values, extra = amplifiers(corner)
         parameters.update(values)
@@ -197,15 +260,21 @@ def main():
             json.dump(parameters, handle, indent=1)
         params = Parameters.from_json(path)
 
-        figures["sndr_db"] = model.figures.sndr_db(params)
-        figures["dr_db"] = model.figures.dr_db(params)
+        model_start = time.monotonic()
+        figures.update(model_figures(params))
+        figures["seconds_model"] = time.monotonic() - model_start
     except (BlockError, MeasureError, ParameterError, FigureError) as error:
         print(f"hazel.bench_model: {error}", file=sys.stderr)
         return 1
 
     print("note: OTA noise is an estimate from .noise, because ngspice has no periodic noise analysis")
     print(f"note: comparator thresholds with the kit's mismatch on, seed {SEED_COMPARATOR}")
+    print(f"note: MIM check on {CHECK_UNITS} units of each size, seed {SEED_MIM_CHECK}, "
+          f"{100 * blocks.CONFIDENCE:g} % chi-square band")
     print("note: trim step at its design value, because code 64 injects nothing")
+    print(f"note: sndr_db, dr_db and dr_msa_db are the worst of capacitor seeds "
+          f"{' '.join(str(seed) for seed in CAPACITOR_SEEDS)}")
+    print("note: dr_db is referred to a 0 dBFS sine, dr_msa_db to the MSA of the same seed")
     print(f"note: parameters in {path}")
     print_figures(summary(parameters))
     print_figures({f"seconds_{name}": seconds for name, seconds in corner.times.items()})

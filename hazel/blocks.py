@@ -2,6 +2,7 @@
 # blocks.py               Block simulations behind the model parameters
 # ============================================================================
 
+import ast
 import math
 import os
 import re
@@ -145,16 +146,19 @@ def build_deck(template, header, netlist, overrides=None, mismatch_seed=None, re
     body = set_params(body, overrides or {})
     body = replace_lines(body, replacements or {})
 
+    return "\n".join(deck_head(source[0], header, mismatch_seed) + [f".include {netlist}"] + body) + "\n"
+
+
+def deck_head(title, header, mismatch_seed=None):
     # The first seed option that ngspice reads is the one it draws with, so it goes ahead of
     # the header, and the mismatch switch after it.
-    head = [source[0]]
+    head = [title]
     if mismatch_seed is not None:
         head.append(f".option seed={int(mismatch_seed)}")
     head.append(f".include {header}")
     if mismatch_seed is not None:
         head.append(".param MC_MM_SWITCH=1")
-    head.append(f".include {netlist}")
-    return "\n".join(head + body) + "\n"
+    return head
 
 
 # ----------------------------------------------------------------------------
@@ -377,21 +381,38 @@ def capacitor_factor(params):
 # Schematic capacitors
 # ----------------------------------------------------------------------------
 
-MIM = re.compile(r"^\s*(X\w+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)",
+MIM = re.compile(r"^\s*(X\w+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+w=(\S+)\s+l=(\S+)(.*)$",
                  re.IGNORECASE)
+MULTIPLIER = re.compile(r"(?:^|\s)(?:m|mult)\s*=", re.IGNORECASE)
 
 
-def schematic_mims(path):
+def schematic_units(path):
+    """MIM instances of a schematic, name to (top net, bottom net, w, l)"""
     found = {}
     for line in read_text(path).splitlines():
         match = MIM.match(line)
         if match:
+            name = match.group(1)
             try:
                 w, l = float(match.group(4)), float(match.group(5))
             except ValueError:
-                raise BlockError(f"{path}: {match.group(1)} has a garbled size") from None
-            found[match.group(1).lower()] = (w, l)
+                raise BlockError(f"{path}: {name} has a garbled size") from None
+            if MULTIPLIER.search(match.group(6).split("$")[0]):
+                raise BlockError(f"{path}: {name} has a multiplier, which the mismatch reader does not take")
+            found[name.lower()] = (match.group(2).lower(), match.group(3).lower(), w, l)
     return found
+
+
+def schematic_mims(path):
+    return {name: (w, l) for name, (_, _, w, l) in schematic_units(path).items()}
+
+
+def units_between(path, top, bottom):
+    # every unit of one capacitor, by the plates that it joins
+    sizes = [(w, l) for t, b, w, l in schematic_units(path).values() if (t, b) == (top, bottom)]
+    if not sizes:
+        raise BlockError(f"{path}: no MIM unit from {top} to {bottom}")
+    return sizes
 
 
 def pick_mims(path, wanted):
@@ -469,3 +490,291 @@ def wire_load(path, names):
 
 def read_data(directory, name, columns):
     return measure.read_wrdata(os.path.join(directory, name), columns)
+
+
+# ----------------------------------------------------------------------------
+# Kit MIM mismatch
+# ----------------------------------------------------------------------------
+
+MIM_CELL    = "sky130_fd_pr__cap_mim_m3_1"
+KIT_INCLUDE = re.compile(r"^\s*\.include\s+[\"']?([^\"'\s]+)[\"']?\s*$", re.IGNORECASE)
+ASSIGNMENT  = re.compile(r"(?:^|(?<=[\s,]))([A-Za-z_]\w*)\s*=(?!=)")
+CAP_VALUE   = re.compile(r"(?:^|\s)c\s*=\s*(.+)$", re.IGNORECASE)
+
+# A sign-off mismatch sample turns this switch on after the header. The process draw
+# stays as the header sets it.
+MISMATCH_ON = {"mc_mm_switch": 1.0}
+
+OPERATORS = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b, ast.Mult: lambda a, b: a * b,
+             ast.Div: lambda a, b: a / b, ast.Pow: lambda a, b: a ** b}
+FUNCTIONS = {"sqrt": math.sqrt, "exp": math.exp, "abs": abs}
+
+
+def statements(path):
+    # Each statement with its continuation lines, comments dropped
+    current = []
+    for line in read_text(path).splitlines():
+        text = re.split(r";|\s\$", line.strip(), maxsplit=1)[0].strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if current:
+                current.append(text[1:])
+            continue
+        if current:
+            yield " ".join(current)
+        current = [text]
+    if current:
+        yield " ".join(current)
+
+
+def assignments(text):
+    # name = expression pairs, whose expressions may hold spaces
+    starts = list(ASSIGNMENT.finditer(text))
+    pairs = {}
+    for index, match in enumerate(starts):
+        end = starts[index + 1].start() if index + 1 < len(starts) else len(text)
+        pairs[match.group(1).lower()] = text[match.end():end].strip()
+    return pairs
+
+
+def spice_expression(text, lookup, draw):
+    """Value of a kit expression. Names go through lookup, agauss and gauss take draw."""
+    source = text.replace("{", "(").replace("}", ")").lower().strip()
+    try:
+        tree = ast.parse(source, mode="eval")
+    except SyntaxError:
+        raise BlockError(f"'{text}' is not an expression that the kit reader takes") from None
+
+    def evaluate(node):
+        if isinstance(node, ast.Constant) and type(node.value) in (int, float):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            return lookup(node.id)
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](evaluate(node.left), evaluate(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+            value = evaluate(node.operand)
+            return -value if isinstance(node.op, ast.USub) else value
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and not node.keywords:
+            name, values = node.func.id, [evaluate(argument) for argument in node.args]
+            if name in FUNCTIONS and len(values) == 1:
+                return FUNCTIONS[name](values[0])
+            if name == "agauss" and len(values) == 3:
+                return values[0] + values[1] / values[2] * draw
+            if name == "gauss" and len(values) == 3:
+                return values[0] * (1 + values[1] / values[2] * draw)
+        raise BlockError(f"'{text}' holds a term that the kit reader does not take")
+
+    return evaluate(tree.body)
+
+
+class Kit:
+    """Global parameters and the MIM subcircuit of a sign-off header and the kit files that it includes"""
+
+    def __init__(self, header):
+        self.parameters = {}
+        self.defaults = None
+        self.local = {}
+        self.value_text = None
+        files = [header]
+        for line in read_text(header).splitlines():
+            match = KIT_INCLUDE.match(line)
+            if match:
+                files.append(os.path.join(os.path.dirname(header), match.group(1)))
+        for path in files:
+            self.read(path)
+        if self.defaults is None:
+            raise BlockError(f"{header}: no file that it includes defines {MIM_CELL}")
+        if self.value_text is None:
+            raise BlockError(f"{MIM_CELL} has no capacitor with a value c = ...")
+
+    def read(self, path):
+        cell = None
+        for text in statements(path):
+            fields = text.split()
+            keyword = fields[0].lower()
+            if keyword == ".subckt":
+                cell = fields[1].lower() if len(fields) > 1 else ""
+                if cell == MIM_CELL:
+                    if self.defaults is not None:
+                        raise BlockError(f"{path}: {MIM_CELL} is defined a second time")
+                    self.defaults = assignments(" ".join(fields[2:]))
+            elif keyword == ".ends":
+                cell = None
+            elif keyword == ".param" and cell is None:
+                self.parameters.update(assignments(text[len(fields[0]):]))
+            elif keyword == ".param" and cell == MIM_CELL:
+                self.local.update(assignments(text[len(fields[0]):]))
+            elif cell == MIM_CELL and keyword.startswith("c"):
+                match = CAP_VALUE.search(text)
+                if match:
+                    self.value_text = match.group(1).strip()
+
+    def value(self, name, seen=()):
+        # Global parameters are taken with every random function at its nominal.
+        name = name.lower()
+        if name in MISMATCH_ON:
+            return MISMATCH_ON[name]
+        if name not in self.parameters:
+            raise BlockError(f"the kit sets no parameter {name}")
+        if name in seen:
+            raise BlockError(f"the kit's parameter {name} refers to itself")
+        return spice_expression(self.parameters[name], lambda other: self.value(other, seen + (name,)), 0.0)
+
+    def mim(self, w, l, draw=0.0):
+        """Capacitance of one instance, its local draw at draw standard deviations"""
+        given = {name: spice_expression(text, self.value, 0.0) for name, text in self.defaults.items()}
+        given.update(w=float(w), l=float(l))
+        scope = {}
+
+        def lookup(name):
+            if name in given:
+                return given[name]
+            if name not in scope and name in self.local:
+                scope[name] = spice_expression(self.local[name], lookup, draw)
+            return scope[name] if name in scope else self.value(name)
+
+        return spice_expression(self.value_text, lookup, draw)
+
+    def sigma(self, w, l):
+        """Relative sigma of one instance"""
+        nominal, up, down = self.mim(w, l), self.mim(w, l, 1.0), self.mim(w, l, -1.0)
+        if not nominal > 0:
+            raise BlockError(f"the kit's {MIM_CELL} of {w} x {l} um is not positive")
+        if abs(up + down - 2 * nominal) > 1e-9 * nominal:
+            raise BlockError(f"the kit's {MIM_CELL} is not linear in its draw")
+        return up / nominal - 1
+
+    def parallel_sigma(self, sizes):
+        """Relative sigma of units in parallel, each with its own draw"""
+        nominal = [self.mim(w, l) for w, l in sizes]
+        spread = [c * self.sigma(w, l) for c, (w, l) in zip(nominal, sizes)]
+        return math.sqrt(sum(s * s for s in spread)) / sum(nominal)
+
+
+# ----------------------------------------------------------------------------
+# Units of every capacitor that the model draws
+# ----------------------------------------------------------------------------
+
+ARRAY_PLATES = {"cs": "cs", "ci": "ci", "ch1": "ch1", "ch2a": "ch2a", "ch2b": "ch2b"}
+SUMMER_UNITS = {"cf": "XCf", "cff": "XCff", "cc": "XCc", "cda": "XCda", "cdb": "XCdb",
+                "cea": "XCea", "ceb": "XCeb", "cy": "XCy"}
+
+
+def drawn_units():
+    """Unit sizes of each capacitor side of the model, from the schematics"""
+    array = os.path.join(CIRCUITS, "caps_int1.spice")
+    units = {}
+    for side in "pn":
+        for name, plate in ARRAY_PLATES.items():
+            units[f"{name}_{side}"] = units_between(array, f"{plate}{side}_t", f"{plate}{side}_b")
+        units[f"ctrim_{side}"] = pick_mims(os.path.join(CIRCUITS, "trim_dac.spice"),
+                                           {"trim": TRIM_MIMS[f"ctrim_{side}"]})["trim"]
+        for name, instance in SUMMER_UNITS.items():
+            units[f"{name}_{side}"] = pick_mims(os.path.join(CIRCUITS, "summer.spice"),
+                                                {"unit": [instance + side]})["unit"]
+    return units
+
+
+# ----------------------------------------------------------------------------
+# Mismatch check against the simulator
+# ----------------------------------------------------------------------------
+
+CONFIDENCE = 0.999
+
+
+def mismatch_deck(title, header, sizes, count, seed):
+    # count units of each size, every top plate on its own source at vcmi and the bottom
+    # plates of one size on one AC source, so a single AC point reads every unit
+    lines = deck_head(title, header, seed)
+    for name, (w, l) in sizes.items():
+        lines.append(f"Vb_{name} b_{name} 0 0.8 ac 1")
+        for index in range(count):
+            lines.append(f"Vt_{name}_{index} t_{name}_{index} 0 0.45")
+            lines.append(f"XC_{name}_{index} t_{name}_{index} b_{name} {MIM_CELL} w={w} l={l}")
+    lines += [".control", "ac lin 1 1meg 1meg"]
+    for name in sizes:
+        for index in range(count):
+            lines.append(f"let value = 1e15*imag(vt_{name}_{index}#branch)/(2*pi*1e6)")
+            lines.append(f'echo "{name}_{index}_ff = $&value"')
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def relative_sigma(values):
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(values > 0):
+        raise BlockError("relative sigma needs two or more positive values")
+    return float(np.std(values, ddof=1) / np.mean(values))
+
+
+def chi2_cdf(x, dof):
+    # regularized lower incomplete gamma P(dof/2, x/2), series below a + 1, continued fraction above
+    a, x = dof / 2, x / 2
+    if x <= 0:
+        return 0.0
+    scale = math.exp(-x + a * math.log(x) - math.lgamma(a))
+    if x < a + 1:
+        term = total = 1 / a
+        n = 1
+        while abs(term) > 1e-15 * abs(total):
+            term *= x / (a + n)
+            total += term
+            n += 1
+        return total * scale
+    tiny = 1e-300
+    b = x + 1 - a
+    c, d = 1 / tiny, 1 / b
+    fraction = d
+    for n in range(1, 10000):
+        step = -n * (n - a)
+        b += 2
+        d = step * d + b
+        d = tiny if abs(d) < tiny else d
+        c = b + step / c
+        c = tiny if abs(c) < tiny else c
+        d = 1 / d
+        fraction *= d * c
+        if abs(d * c - 1) < 1e-15:
+            break
+    return 1 - scale * fraction
+
+
+def chi2_quantile(probability, dof):
+    if not 0 < probability < 1 or dof < 1:
+        raise BlockError(f"no chi-square quantile at {probability} with {dof} degrees of freedom")
+    low, high = 0.0, dof + 20 * math.sqrt(dof) + 50
+    for _ in range(200):
+        middle = (low + high) / 2
+        if chi2_cdf(middle, dof) < probability:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def sigma_band(count, confidence=CONFIDENCE):
+    """Two-sided band of measured over true sigma for count samples of a Gaussian"""
+    dof = count - 1
+    tail = (1 - confidence) / 2
+    return (math.sqrt(chi2_quantile(tail, dof) / dof), math.sqrt(chi2_quantile(1 - tail, dof) / dof))
+
+
+def mismatch_check(text, sizes, count, kit, confidence=CONFIDENCE):
+    """Measured and kit relative sigma of each size, failing outside the chi-square band"""
+    low, high = sigma_band(count, confidence)
+    figures = {}
+    for name, (w, l) in sizes.items():
+        values = parse_figures(text, [f"{name}_{index}_ff" for index in range(count)])
+        measured = relative_sigma(list(values.values()))
+        expected = kit.sigma(w, l)
+        figures[f"mim_sigma_{name}_measured"] = measured
+        figures[f"mim_sigma_{name}_kit"] = expected
+        if not low * expected <= measured <= high * expected:
+            raise BlockError(f"{count} units of {w} x {l} um measure a relative sigma of {100 * measured:.4f} %, "
+                             f"outside {100 * low * expected:.4f} % to {100 * high * expected:.4f} %, the "
+                             f"{100 * confidence:g} % band around the {100 * expected:.4f} % that the model takes")
+    figures["mim_sigma_band_low"] = low
+    figures["mim_sigma_band_high"] = high
+    return figures

@@ -7,7 +7,7 @@ import math
 import numpy as np
 
 from model import decimator
-from model.loop import F_CLOCK, SEED_NOISE, TRIM_CENTRE, Modulator
+from model.loop import F_CLOCK, SEED_CAPACITORS, SEED_NOISE, TRIM_CENTRE, Modulator
 
 # Record
 POINTS        = 4096
@@ -86,14 +86,14 @@ def split_band(spectrum, signal_bin, points=POINTS, osr=OSR, harmonics=False):
 # ----------------------------------------------------------------------------
 
 def sine_records(params, dbfs, seeds=RECORD_SEEDS, ktc=True, points=POINTS, cycles=SIGNAL_CYCLES,
-                 harmonics=False):
+                 harmonics=False, capacitor_seed=SEED_CAPACITORS):
     """Signal and in-band noise power of each record (FS^2), its bitstream and its clipped cycles."""
     results = []
     for seed in seeds:
         # Each record also starts the tone at its own phase, so records differ without noise.
         phase = 2 * np.pi * np.random.default_rng(seed).random()
         x = sine(dbfs, points, cycles, phase=phase)
-        modulator = Modulator(params, seed=seed, ktc=ktc)
+        modulator = Modulator(params, seed=seed, capacitor_seed=capacitor_seed, ktc=ktc)
         y = modulator.run(x)[-points:]
         signal, noise = split_band(power_spectrum(y), cycles, points, harmonics=harmonics)
         results.append((signal, noise, y, modulator.clipped))
@@ -106,16 +106,26 @@ def ratio_db(records):
     return 10 * math.log10(signal / noise)
 
 
-def sndr_db(params, dbfs=-6.0, seeds=RECORD_SEEDS, ktc=True):
-    return ratio_db(sine_records(params, dbfs, seeds, ktc))
+def sndr_db(params, dbfs=-6.0, seeds=RECORD_SEEDS, ktc=True, capacitor_seed=SEED_CAPACITORS):
+    return ratio_db(sine_records(params, dbfs, seeds, ktc, capacitor_seed=capacitor_seed))
 
 
-def inband_noise(params, dbfs=-60.0, seeds=RECORD_SEEDS, ktc=True):
-    return float(np.mean([record[1] for record in sine_records(params, dbfs, seeds, ktc)]))
+def inband_noise(params, dbfs=-60.0, seeds=RECORD_SEEDS, ktc=True, capacitor_seed=SEED_CAPACITORS):
+    records = sine_records(params, dbfs, seeds, ktc, capacitor_seed=capacitor_seed)
+    return float(np.mean([record[1] for record in records]))
 
 
-def dr_db(params, seeds=RECORD_SEEDS, ktc=True):
-    return 10 * math.log10(0.5 / inband_noise(params, -60.0, seeds, ktc))
+def dr_db(params, seeds=RECORD_SEEDS, ktc=True, capacitor_seed=SEED_CAPACITORS):
+    """In-band noise at -60 dBFS against a 0 dBFS sine"""
+    return 10 * math.log10(0.5 / inband_noise(params, -60.0, seeds, ktc, capacitor_seed))
+
+
+def worst_seed(figures, name):
+    """Capacitor seed and figure of the lowest name over a mapping of seed to figures"""
+    if not figures:
+        raise FigureError("no capacitor seed was run")
+    seed = min(figures, key=lambda key: figures[key][name])
+    return seed, figures[seed][name]
 
 
 # ----------------------------------------------------------------------------

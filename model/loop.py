@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from model.parameters import FS, UNIT_C
+from model.parameters import FS
 
 # Loop constants
 F_CLOCK     = 512e3     # Hz
@@ -17,15 +17,17 @@ BOLTZMANN   = 1.380649e-23
 KELVIN      = 273.15
 
 # Seeds
-SEED_CAPACITORS = 1713
-SEED_NOISE      = 2039
+SEED_CAPACITORS  = 1713
+SEED_NOISE       = 2039
+CAPACITOR_SEEDS  = (1713, 9632, 17551, 25470, 33389, 41308, 49227, 57146)
 
 # Noise generation
 NOISE_BLOCK   = 4096
 FLICKER_BLOCK = 65536
 CURVE_POINTS  = 2049
 
-# Mismatch draws, in this order, each capacitor on each side
+# Mismatch draws, in this order, each capacitor on each side, with the summer's
+# shared nominal that a ping-pong member takes
 DRAWN = (("cs", None), ("ci", None), ("ch1", None), ("ch2a", None), ("ch2b", None), ("ctrim", None),
          ("cf", "cf"), ("cff", "cff"), ("cc", "cc"), ("cda", "cd"), ("cdb", "cd"),
          ("cea", "ce"), ("ceb", "ce"), ("cy", "cy"))
@@ -40,15 +42,14 @@ class ModelError(ValueError):
 # ----------------------------------------------------------------------------
 
 def drawn_capacitors(params, seed):
-    # Pelgrom scaling from the 0.5 pF unit, so a capacitor of N units gets
-    # cap_sigma / sqrt(N). A draw is made even at zero sigma to keep the order.
+    # A draw is made even at zero sigma to keep the order.
     rng = np.random.default_rng(seed)
     values = {}
     for name, summer in DRAWN:
         sides = []
         for side in ("_p", "_n"):
             nominal = getattr(params, summer) if summer else getattr(params, name + side)
-            sigma = params.cap_sigma * math.sqrt(UNIT_C / nominal)
+            sigma = params.cap_sigma[name + side]
             sides.append(nominal * (1 + sigma * rng.standard_normal()))
         values[name] = tuple(sides)
     return values

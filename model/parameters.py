@@ -12,6 +12,12 @@ CAPACITORS = ("cs_p", "cs_n", "ci_p", "ci_n", "ch1_p", "ch1_n",
               "ch2a_p", "ch2a_n", "ch2b_p", "ch2b_n", "ctrim_p", "ctrim_n")
 SUMMER_CAPACITORS = ("cf", "cff", "cc", "cd", "ce", "cy")
 
+# Capacitors that take their own mismatch draw, each on both sides. The ping-pong
+# members of the summer's d and e branches are drawn apart.
+DRAWN_CAPACITORS = ("cs", "ci", "ch1", "ch2a", "ch2b", "ctrim",
+                    "cf", "cff", "cc", "cda", "cdb", "cea", "ceb", "cy")
+DRAWN_SIDES      = tuple(f"{name}_{side}" for name in DRAWN_CAPACITORS for side in "pn")
+
 # Accepted ranges, SI units
 CAP_MAX         = 100e-12
 TEMP_RANGE_C    = (-60.0, 200.0)
@@ -49,6 +55,18 @@ def pair(name, value):
     if isinstance(value, (str, bytes)) or not hasattr(value, "__len__") or len(value) != 2:
         raise ParameterError(f"{name}: {value!r} is not a pair")
     return tuple(value)
+
+
+def sigmas(name, value):
+    if not isinstance(value, dict):
+        raise ParameterError(f"{name}: {value!r} is not a mapping of capacitor to relative sigma")
+    missing = sorted(set(DRAWN_SIDES) - set(value))
+    unknown = sorted(set(value) - set(DRAWN_SIDES))
+    if missing:
+        raise ParameterError(f"{name}: no sigma for {' '.join(missing)}")
+    if unknown:
+        raise ParameterError(f"{name}: unknown capacitors {' '.join(unknown)}")
+    return {key: number(f"{name} {key}", value[key], 0.0, CAP_SIGMA_MAX) for key in DRAWN_SIDES}
 
 
 def gain_curve(name, value):
@@ -106,7 +124,7 @@ class Parameters:
     ota1_offset_v: float
     comparator_offset_v: tuple
     trim_lsb_v: float
-    cap_sigma: float
+    cap_sigma: dict
 
     def __post_init__(self):
         checked = {"temp_c": number("temp_c", self.temp_c, *TEMP_RANGE_C)}
@@ -125,7 +143,7 @@ class Parameters:
             number("comparator_offset_v upper", upper, -THRESHOLD_MAX_V, THRESHOLD_MAX_V),
             number("comparator_offset_v lower", lower, -THRESHOLD_MAX_V, THRESHOLD_MAX_V))
         checked["trim_lsb_v"] = number("trim_lsb_v", self.trim_lsb_v, 0.0, TRIM_LSB_MAX_V, low_open=True)
-        checked["cap_sigma"] = number("cap_sigma", self.cap_sigma, 0.0, CAP_SIGMA_MAX)
+        checked["cap_sigma"] = sigmas("cap_sigma", self.cap_sigma)
         for name, value in checked.items():
             object.__setattr__(self, name, value)
 
@@ -160,6 +178,7 @@ class Parameters:
         data = dataclasses.asdict(self)
         data["ota1_gain_curve"] = [list(point) for point in self.ota1_gain_curve]
         data["comparator_offset_v"] = list(self.comparator_offset_v)
+        data["cap_sigma"] = dict(self.cap_sigma)
         return data
 
     def replace(self, **changes):
@@ -177,6 +196,10 @@ UNIT_C      = 0.5e-12     # caps_int1 MIM unit
 TRIM_UNIT_C = 31.25e-15   # trim_dac unit, seven a side
 IDEAL_GAIN  = 1e9
 IDEAL_CLIP  = 1.6         # each output at a rail, 0.8 V from vcm
+
+
+def no_mismatch():
+    return {key: 0.0 for key in DRAWN_SIDES}
 
 
 def ideal(temp_c=27):
@@ -197,7 +220,7 @@ def ideal(temp_c=27):
         ota1_offset_v=0.0,
         comparator_offset_v=(0.0, 0.0),
         trim_lsb_v=20e-3 / 64,
-        cap_sigma=0.0,
+        cap_sigma=no_mismatch(),
     )
     return Parameters(**values)
 

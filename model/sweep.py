@@ -10,7 +10,7 @@ import numpy as np
 
 from model import decimator
 from model import figures
-from model.loop import SEED_NOISE, Modulator
+from model.loop import SEED_CAPACITORS, SEED_NOISE, Modulator
 from model.parameters import ParameterError, load
 from model.revision import revision
 
@@ -56,10 +56,12 @@ def dc_msa(rows):
     return msa
 
 
-def sine_msa(params, levels=MSA_DBFS, records=SWEEP_RECORDS):
+def sine_msa(params, levels=MSA_DBFS, records=SWEEP_RECORDS, capacitor_seed=SEED_CAPACITORS):
+    """Highest level of the rising grid below which no sine record clipped, None if the first did"""
     msa = None
     for dbfs in levels:
-        results = figures.sine_records(params, dbfs, figures.RECORD_SEEDS[:records])
+        results = figures.sine_records(params, dbfs, figures.RECORD_SEEDS[:records],
+                                       capacitor_seed=capacitor_seed)
         if any(result[3] for result in results):
             break
         msa = float(dbfs)

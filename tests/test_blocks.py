@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -353,14 +354,220 @@ def test_corner_needs_every_variable():
         bench_model.Corner({**environ, "SIGNOFF_TEMP": "hot"})
 
 
-def test_cap_sigma_of_a_half_picofarad_unit():
-    from hazel import bench_model
-    assert bench_model.cap_sigma() == pytest.approx(4.7e-3 / 15.66)
-
-
 def test_inband_ratios_against_ktc():
     figures = blocks.inband_noise(nominal_caps(), 4e-9, 1e-11)
     assert figures["ota1_thermal_over_ktc"] == pytest.approx(
         figures["ota1_thermal_inband_v2"] / figures["ktc_inband_v2"])
     assert figures["ota1_flicker_over_ktc"] == pytest.approx(
         figures["ota1_flicker_inband_v2"] / figures["ktc_inband_v2"])
+
+
+# ----------------------------------------------------------------------------
+# Kit MIM mismatch
+# ----------------------------------------------------------------------------
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "continuous"
+
+
+def kit_header(tmp_path, cap="nom", files=None, switch=0):
+    # the lines of a sign-off header that bear on the MIM model
+    files = files or [KIT / f"parameters_cap_{cap}.spice", KIT / "models_global.spice",
+                      KIT / "models_capacitors.spice"]
+    lines = ["* corner", f".param MC_MM_SWITCH={switch}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {path}" for path in files]
+    return write(tmp_path / f"header_{cap}.spice", "\n".join(lines) + "\n")
+
+
+def test_kit_mim_term_at_nominal_and_high_capacitance(tmp_path):
+    kit = blocks.Kit(kit_header(tmp_path))
+    assert kit.value("sw_mm_cmim") == pytest.approx(4.7e-3)
+    assert kit.value("sw_cap_mim_dw") == pytest.approx(0.15e-6)
+    assert kit.mim(15.66, 15.66) == pytest.approx(2e-15 * 15.81**2)
+    assert kit.sigma(15.66, 15.66) == pytest.approx(4.7e-3 / 15.81)
+    assert kit.sigma(3.8, 3.8) == pytest.approx(4.7e-3 / 3.95)
+    assert kit.parallel_sigma([(15.66, 15.66)] * 3) == pytest.approx(4.7e-3 / 15.81 / math.sqrt(3))
+    high = blocks.Kit(kit_header(tmp_path, "high"))
+    assert high.sigma(15.66, 15.66) == pytest.approx(4.7e-3 / 15.905)
+
+
+def test_kit_header_switch_off_still_gives_the_sample_sigma(tmp_path):
+    kit = blocks.Kit(kit_header(tmp_path, switch=0))
+    assert kit.sigma(5, 5) == pytest.approx(4.7e-3 / 5.15)
+
+
+def test_parallel_sigma_weights_each_unit_by_its_capacitance(tmp_path):
+    kit = blocks.Kit(kit_header(tmp_path))
+    big, small = kit.mim(15.66, 15.66), kit.mim(3.8, 3.8)
+    expected = math.hypot(big * kit.sigma(15.66, 15.66), small * kit.sigma(3.8, 3.8)) / (big + small)
+    assert kit.parallel_sigma([(15.66, 15.66), (3.8, 3.8)]) == pytest.approx(expected)
+    assert kit.parallel_sigma([(3.8, 3.8), (15.66, 15.66)]) == pytest.approx(expected)
+
+
+def test_kit_coefficient_is_read_not_typed(tmp_path):
+    # the same kit with the MIM matching constant doubled
+    text = (KIT / "models_global.spice").read_text()
+    assert "+ sw_mm_cmim = 4.700e-03" in text
+    doubled = write(tmp_path / "models_global.spice", text.replace("+ sw_mm_cmim = 4.700e-03", "+ sw_mm_cmim = 9.400e-03"))
+    header = kit_header(tmp_path, files=[KIT / "parameters_cap_nom.spice", doubled, KIT / "models_capacitors.spice"])
+    assert blocks.Kit(header).sigma(15.66, 15.66) == pytest.approx(2 * 4.7e-3 / 15.81)
+
+
+def test_model_sigmas_of_every_drawn_capacitor(tmp_path):
+    from hazel import bench_model
+    from model.parameters import DRAWN_SIDES
+    sigma = bench_model.cap_sigma(blocks.Kit(kit_header(tmp_path)))
+    assert sorted(sigma) == sorted(DRAWN_SIDES)
+    unit = 4.7e-3 / 15.81
+    for side in "pn":
+        assert sigma[f"cs_{side}"] == pytest.approx(unit / math.sqrt(2))
+        for name in ("ci", "ch1", "ch2a", "ch2b"):
+            assert sigma[f"{name}_{side}"] == pytest.approx(unit / math.sqrt(3))
+        assert sigma[f"ctrim_{side}"] == pytest.approx(4.7e-3 / 3.95 / math.sqrt(7))
+        for name, size in (("cf", 11.03), ("cff", 7.76), ("cc", 5.97), ("cda", 5.15), ("cdb", 5.15),
+                           ("cea", 11.03), ("ceb", 11.03), ("cy", 7.76)):
+            assert sigma[f"{name}_{side}"] == pytest.approx(4.7e-3 / (size + 0.15))
+
+
+def test_kit_missing_file_or_cell_or_parameter_fails(tmp_path):
+    with pytest.raises(BlockError, match="nokit"):
+        blocks.Kit(kit_header(tmp_path, files=[tmp_path / "nokit" / "models_capacitors.spice"]))
+    with pytest.raises(BlockError, match="defines sky130_fd_pr__cap_mim_m3_1"):
+        blocks.Kit(kit_header(tmp_path, files=[KIT / "parameters_cap_nom.spice", KIT / "models_global.spice"]))
+    kit = blocks.Kit(kit_header(tmp_path, files=[KIT / "parameters_cap_nom.spice", KIT / "models_capacitors.spice"]))
+    with pytest.raises(BlockError, match="sw_mm_cmim"):
+        kit.sigma(15.66, 15.66)
+
+
+def test_kit_garbled_expression_fails(tmp_path):
+    text = (KIT / "models_global.spice").read_text().replace("+ sw_mm_cmim = 4.700e-03", "+ sw_mm_cmim = 4.7e-03*")
+    garbled = write(tmp_path / "models_global.spice", text)
+    header = kit_header(tmp_path, files=[KIT / "parameters_cap_nom.spice", garbled, KIT / "models_capacitors.spice"])
+    with pytest.raises(BlockError, match="not an expression"):
+        blocks.Kit(header).sigma(15.66, 15.66)
+
+
+@pytest.mark.parametrize("text, draw, value", [
+    ("{1+2*3}", 0.0, 7.0),
+    ("2**3 - -1", 0.0, 9.0),
+    ("sqrt(16)/ 2", 0.0, 2.0),
+    ("1e-3 + AGAUSS(0, 2e-3, 2)", 1.0, 2e-3),
+    ("GAUSS(10, 0.1, 1)", -1.0, 9.0),
+    ("{a*B}", 0.0, 6.0),
+])
+def test_spice_expressions(text, draw, value):
+    names = {"a": 2.0, "b": 3.0}
+    assert blocks.spice_expression(text, names.__getitem__, draw) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["1 +", "unif(0, 1)", "'1'", "a.b", "sqrt(1, 2)"])
+def test_spice_expression_outside_the_reader_fails(text):
+    with pytest.raises(BlockError):
+        blocks.spice_expression(text, lambda name: 1.0, 0.0)
+
+
+def test_statements_join_continuations_and_drop_comments(tmp_path):
+    path = write(tmp_path / "kit.spice", ".param\n+ a = 1 ; comment = 5\n* note\n+ b = {a + 2} c=3\n.subckt x n1 n2 m=1\n.ends\n")
+    found = list(blocks.statements(path))
+    assert found[0].split() == [".param", "a", "=", "1", "b", "=", "{a", "+", "2}", "c=3"]
+    assert blocks.assignments(found[0][len(".param"):]) == {"a": "1", "b": "{a + 2}", "c": "3"}
+
+
+# ----------------------------------------------------------------------------
+# Units and the mismatch check
+# ----------------------------------------------------------------------------
+
+def test_drawn_units_from_the_schematics():
+    units = blocks.drawn_units()
+    assert units["cs_p"] == [(15.66, 15.66)] * 2
+    assert units["ch2b_n"] == [(15.66, 15.66)] * 3
+    assert units["ctrim_n"] == [(3.8, 3.8)] * 7
+    assert units["cdb_p"] == [(5.15, 5.15)]
+    assert units["ceb_n"] == [(11.03, 11.03)]
+
+
+def test_units_of_a_missing_capacitor_or_with_a_multiplier_fail(tmp_path):
+    with pytest.raises(BlockError, match="chxp_t"):
+        blocks.units_between(Path(blocks.CIRCUITS) / "caps_int1.spice", "chxp_t", "chxp_b")
+    path = write(tmp_path / "array.spice", "XU1 t b sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=2\n")
+    with pytest.raises(BlockError, match="multiplier"):
+        blocks.units_between(path, "t", "b")
+
+
+def test_mismatch_deck_seeds_and_reads_every_unit():
+    deck = blocks.mismatch_deck("title", "/run/header.spice", {"unit": (15.66, 15.66), "trim": (3.8, 3.8)}, 30, 7)
+    lines = deck.splitlines()
+    assert lines[:4] == ["title", ".option seed=7", ".include /run/header.spice", ".param MC_MM_SWITCH=1"]
+    assert deck.count("sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66") == 30
+    assert deck.count("sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8") == 30
+    assert 'echo "trim_29_ff = $&value"' in lines
+
+
+@pytest.mark.parametrize("probability, dof, value", [(0.005, 23, 9.2604), (0.995, 23, 44.1813),
+                                                     (0.005, 99, 66.5101), (0.995, 99, 138.9868),
+                                                     (0.975, 1, 5.0239)])
+def test_chi2_quantiles(probability, dof, value):
+    assert blocks.chi2_quantile(probability, dof) == pytest.approx(value, abs=1e-3)
+
+
+def test_chi2_cdf_two_degrees_closed_form():
+    for x in (0.1, 1.0, 3.0, 12.0):
+        assert blocks.chi2_cdf(x, 2) == pytest.approx(1 - math.exp(-x / 2), rel=1e-12)
+
+
+def test_sigma_band_and_bad_arguments():
+    low, high = blocks.sigma_band(24, 0.99)
+    assert (low, high) == (pytest.approx(math.sqrt(9.2604 / 23), abs=1e-4), pytest.approx(math.sqrt(44.1813 / 23), abs=1e-4))
+    with pytest.raises(BlockError):
+        blocks.sigma_band(1)
+    with pytest.raises(BlockError):
+        blocks.chi2_quantile(1.0, 5)
+
+
+def test_relative_sigma_known_answer():
+    assert blocks.relative_sigma([99.0, 101.0]) == pytest.approx(math.sqrt(2) / 100)
+    with pytest.raises(BlockError):
+        blocks.relative_sigma([100.0])
+    with pytest.raises(BlockError):
+        blocks.relative_sigma([100.0, -1.0])
+
+
+class FixedKit:
+    def __init__(self, sigma):
+        self.value = sigma
+
+    def sigma(self, w, l):
+        return self.value
+
+
+def unit_lines(name, values):
+    return "".join(f"{name}_{index}_ff = {value:.9g}\n" for index, value in enumerate(values))
+
+
+def spread(count, sigma, nominal=500.0):
+    # values of exactly the given sample relative sigma
+    normal = np.random.default_rng(3).standard_normal(count)
+    normal = (normal - normal.mean()) / normal.std(ddof=1)
+    return nominal * (1 + sigma * normal)
+
+
+def test_mismatch_check_passes_the_kit_value_and_catches_a_factor_of_two():
+    sizes = {"unit": (15.66, 15.66)}
+    text = unit_lines("unit", spread(200, 3e-4))
+    figures = blocks.mismatch_check(text, sizes, 200, FixedKit(3e-4))
+    assert figures["mim_sigma_unit_measured"] == pytest.approx(3e-4, rel=1e-4)
+    assert figures["mim_sigma_unit_kit"] == 3e-4
+    with pytest.raises(BlockError, match="outside"):
+        blocks.mismatch_check(text, sizes, 200, FixedKit(6e-4))
+    with pytest.raises(BlockError, match="outside"):
+        blocks.mismatch_check(text, sizes, 200, FixedKit(1.5e-4))
+
+
+def test_mismatch_check_missing_or_garbled_unit_fails():
+    sizes = {"unit": (15.66, 15.66)}
+    values = spread(24, 3e-4)
+    with pytest.raises(BlockError, match="unit_23_ff"):
+        blocks.mismatch_check(unit_lines("unit", values[:23]), sizes, 24, FixedKit(3e-4))
+    garbled = unit_lines("unit", values).replace("unit_5_ff = ", "unit_5_ff = nan")
+    with pytest.raises(BlockError, match="unit_5_ff"):
+        blocks.mismatch_check(garbled, sizes, 24, FixedKit(3e-4))

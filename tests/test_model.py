@@ -12,14 +12,15 @@ import pytest
 
 from ideal_loop import ideal_loop
 from model import calibration, decimator, figures, sweep
-from model.loop import BOLTZMANN, KELVIN, GainCurve, ModelError, Modulator, flicker_block
-from model.parameters import FS, ParameterError, Parameters, ideal, load, offset_factor
+from model.loop import (BOLTZMANN, CAPACITOR_SEEDS, KELVIN, GainCurve, ModelError, Modulator, drawn_capacitors,
+                        flicker_block)
+from model.parameters import DRAWN_SIDES, FS, ParameterError, Parameters, ideal, load, no_mismatch, offset_factor
 
 CASES = Path(__file__).parent / "cases"
 LSB = ideal().trim_lsb_v
 
 # model_corner.json holds hand-picked values near ff_hot: a bowed gain curve,
-# OTA noise, offsets, mismatched holds and the kit's MIM mismatch sigma.
+# OTA noise, offsets, mismatched holds and the kit's MIM sigmas at tt, rounded.
 CORNER = CASES / "model_corner.json"
 
 # Seeds of the noise tests, longer than the figures' own eight records
@@ -176,6 +177,55 @@ def test_spectrum_scale_and_tone_bins():
     assert noise < 1e-20
     with pytest.raises(figures.FigureError):
         figures.split_band(figures.power_spectrum(y), 2)
+
+
+# ----------------------------------------------------------------------------
+# Capacitor mismatch
+# ----------------------------------------------------------------------------
+
+def test_capacitor_seeds_are_eight_named_values():
+    assert CAPACITOR_SEEDS == (1713, 9632, 17551, 25470, 33389, 41308, 49227, 57146)
+
+
+def test_each_capacitor_side_draws_with_its_own_sigma():
+    sigma = {**no_mismatch(), "ci_p": 1e-3, "cda_n": 4e-3}
+    params = ideal().replace(cap_sigma=sigma)
+    spread = {"ci": [], "cda": [], "cdb": []}
+    for seed in range(400):
+        drawn = drawn_capacitors(params, seed)
+        assert drawn["ci"][1] == params.ci_n and drawn["cs"] == (params.cs_p, params.cs_n)
+        assert drawn["cda"][0] == params.cd and drawn["cdb"] == (params.cd, params.cd)
+        spread["ci"].append(drawn["ci"][0] / params.ci_p - 1)
+        spread["cda"].append(drawn["cda"][1] / params.cd - 1)
+    assert np.std(spread["ci"]) == pytest.approx(1e-3, rel=0.1)
+    assert np.std(spread["cda"]) == pytest.approx(4e-3, rel=0.1)
+
+
+def test_capacitor_seed_moves_the_figures_only_with_mismatch():
+    matched = ideal()
+    assert figures.sndr_db(matched, ktc=False, capacitor_seed=CAPACITOR_SEEDS[0]) == \
+        figures.sndr_db(matched, ktc=False, capacitor_seed=CAPACITOR_SEEDS[1])
+    spread = matched.replace(cap_sigma={key: 2e-3 for key in DRAWN_SIDES})
+    assert figures.sndr_db(spread, ktc=False, capacitor_seed=CAPACITOR_SEEDS[0]) != \
+        figures.sndr_db(spread, ktc=False, capacitor_seed=CAPACITOR_SEEDS[1])
+
+
+@pytest.mark.parametrize("order", [(1, 2, 3), (3, 2, 1), (2, 3, 1)])
+def test_worst_seed_in_any_order(order):
+    values = {1: {"dr_db": 81.2}, 2: {"dr_db": 80.4}, 3: {"dr_db": 82.0}}
+    assert figures.worst_seed({seed: values[seed] for seed in order}, "dr_db") == (2, 80.4)
+
+
+def test_worst_seed_of_nothing_fails():
+    with pytest.raises(figures.FigureError):
+        figures.worst_seed({}, "dr_db")
+
+
+def test_sine_msa_on_a_coarse_grid():
+    # The ideal loop's sine MSA is -1.4 dBFS on the 0.1 dB grid.
+    levels = (-6.0, -3.0, -1.0, 0.0, 1.0)
+    assert sweep.sine_msa(ideal(), levels=levels, records=2, capacitor_seed=CAPACITOR_SEEDS[3]) == -3.0
+    assert sweep.sine_msa(ideal(), levels=(3.0, 2.0), records=2) is None
 
 
 # ----------------------------------------------------------------------------
@@ -368,7 +418,11 @@ def corner_dict():
     ("ch1_p", -1.5e-12, "outside"),
     ("ch2a_n", 0.0, "outside"),
     ("temp_c", 500.0, "outside"),
-    ("cap_sigma", True, "not a number"),
+    ("cap_sigma", 3e-4, "not a mapping"),
+    ("cap_sigma", {**no_mismatch(), "ci_p": "3e-4"}, "not a number"),
+    ("cap_sigma", {**no_mismatch(), "ci_p": 0.2}, "outside"),
+    ("cap_sigma", {key: 0.0 for key in DRAWN_SIDES if key != "cy_n"}, "no sigma for cy_n"),
+    ("cap_sigma", {**no_mismatch(), "cd_p": 0.0}, "unknown capacitors cd_p"),
     ("trim_lsb_v", 0.3, "outside"),
     ("comparator_offset_v", [1e-3], "not a pair"),
     ("ota1_gain_curve", [[-0.9, 1000.0], [0.5, 1000.0]], "needs"),

@@ -189,30 +189,31 @@ def mim_check(corner, kit):
 # ----------------------------------------------------------------------------
 
 def seed_figures(params, seed):
-    msa = model.sweep.sine_msa(params, capacitor_seed=seed)
-    if msa is None:
-        raise FigureError(f"capacitor seed {seed}: the model clips at the lowest level of the MSA sweep")
+    # A seed that clips at the lowest level of the MSA grid has no DR at the MSA.
     dr = model.figures.dr_db(params, capacitor_seed=seed)
-    return {
-        "sndr_db":    model.figures.sndr_db(params, capacitor_seed=seed),
-        "dr_db":      dr,
-        "msa_dbfs":   msa,
-        "dr_msa_db":  dr + msa,
-    }
+    figures = {"sndr_db": model.figures.sndr_db(params, capacitor_seed=seed), "dr_db": dr}
+    msa = model.sweep.sine_msa(params, capacitor_seed=seed)
+    if msa is not None:
+        figures.update(msa_dbfs=msa, dr_msa_db=dr + msa)
+    return figures
 
 
 def model_figures(params, seeds=CAPACITOR_SEEDS):
-    """Figures of every capacitor seed, then the worst of each over the seeds"""
+    """Figures of every capacitor seed, the worst of each over the seeds, and the seeds without an MSA"""
     per_seed = {seed: seed_figures(params, seed) for seed in seeds}
     figures = {}
     for seed, values in per_seed.items():
         for name, value in values.items():
             figures[f"{name}_seed_{seed}"] = value
-    for name in ("sndr_db", "dr_db", "msa_dbfs", "dr_msa_db"):
+
+    # The MSA figures stand only when every seed has one, because a seed that clips is the worst.
+    clipped = [seed for seed, values in per_seed.items() if "msa_dbfs" not in values]
+    names = ("sndr_db", "dr_db") if clipped else ("sndr_db", "dr_db", "msa_dbfs", "dr_msa_db")
+    for name in names:
         seed, value = model.figures.worst_seed(per_seed, name)
         figures[name] = value
         figures[f"{name}_worst_seed"] = float(seed)
-    return figures
+    return figures, clipped
 
 
 # ----------------------------------------------------------------------------
@@ -261,7 +262,8 @@ def main():
         params = Parameters.from_json(path)
 
         model_start = time.monotonic()
-        figures.update(model_figures(params))
+        values, clipped = model_figures(params)
+        figures.update(values)
         figures["seconds_model"] = time.monotonic() - model_start
     except (BlockError, MeasureError, ParameterError, FigureError) as error:
         print(f"hazel.bench_model: {error}", file=sys.stderr)
@@ -275,6 +277,9 @@ def main():
     print(f"note: sndr_db, dr_db and dr_msa_db are the worst of capacitor seeds "
           f"{' '.join(str(seed) for seed in CAPACITOR_SEEDS)}")
     print("note: dr_db is referred to a 0 dBFS sine, dr_msa_db to the MSA of the same seed")
+    if clipped:
+        print(f"note: capacitor seeds {' '.join(str(seed) for seed in clipped)} clip at "
+              f"{model.sweep.MSA_DBFS[0]:.1f} dBFS, the lowest level of the MSA grid, so no MSA is given")
     print(f"note: parameters in {path}")
     print_figures(summary(parameters))
     print_figures({f"seconds_{name}": seconds for name, seconds in corner.times.items()})

@@ -10,7 +10,6 @@ import pytest
 from hazel import bench_model, blocks
 from hazel.blocks import BlockError
 from model import figures, sweep
-from model.figures import FigureError
 from model.loop import CAPACITOR_SEEDS, Modulator
 from model.parameters import Parameters, no_mismatch
 
@@ -95,7 +94,8 @@ TABLE = {
 @pytest.mark.parametrize("seeds", [(11, 12, 13), (13, 12, 11)])
 def test_model_figures_take_the_worst_seed_of_each(monkeypatch, seeds):
     monkeypatch.setattr(bench_model, "seed_figures", lambda params, seed: dict(TABLE[seed]))
-    result = bench_model.model_figures(None, seeds)
+    result, clipped = bench_model.model_figures(None, seeds)
+    assert clipped == []
     assert (result["sndr_db"], result["sndr_db_worst_seed"]) == (74.6, 12.0)
     assert (result["dr_db"], result["dr_db_worst_seed"]) == (81.0, 13.0)
     assert (result["msa_dbfs"], result["dr_msa_db"]) == (-1.7, 79.3)
@@ -110,10 +110,22 @@ def test_dr_at_the_msa_is_dr_plus_the_msa(monkeypatch):
     assert bench_model.seed_figures(None, CAPACITOR_SEEDS[0])["dr_msa_db"] == 79.75
 
 
-def test_clipping_at_the_first_level_fails(monkeypatch):
+def test_a_seed_that_clips_leaves_out_the_msa_figures(monkeypatch):
+    # The sndr row must still read a figure when a fault makes the loop clip.
+    table = {11: dict(TABLE[11]), 12: {"sndr_db": 60.1, "dr_db": 70.3}}
+    monkeypatch.setattr(bench_model, "seed_figures", lambda params, seed: table[seed])
+    result, clipped = bench_model.model_figures(None, (11, 12))
+    assert clipped == [12]
+    assert (result["sndr_db"], result["dr_db"]) == (60.1, 70.3)
+    assert "msa_dbfs" not in result and "dr_msa_db" not in result
+    assert result["msa_dbfs_seed_11"] == -1.5
+
+
+def test_seed_without_an_msa(monkeypatch):
     monkeypatch.setattr(sweep, "sine_msa", lambda params, capacitor_seed: None)
-    with pytest.raises(FigureError, match="clips"):
-        bench_model.seed_figures(None, CAPACITOR_SEEDS[0])
+    monkeypatch.setattr(figures, "sndr_db", lambda params, capacitor_seed: 60.0)
+    monkeypatch.setattr(figures, "dr_db", lambda params, capacitor_seed: 70.0)
+    assert bench_model.seed_figures(None, CAPACITOR_SEEDS[0]) == {"sndr_db": 60.0, "dr_db": 70.0}
 
 
 # ----------------------------------------------------------------------------

@@ -67,6 +67,16 @@ def test_model_integrator_takes_the_deck_ratios():
     assert modulator.ch2[1] / modulator.ci == pytest.approx(mean["ch2b"], abs=PRINTED)
 
 
+def test_model_bench_took_the_rows_capacitors_at_tt():
+    # Both recorded at tt from the same drawn core, one by the model bench and one by the row's bench
+    model_run = blocks.parse_figures((CASES / "model_caps_tt.txt").read_text(),
+                                     [f"{name}_{side}" for name in bench_model.CAPS_PRINTED for side in "pn"])
+    row_run = bench_model.transfer_capacitors(TRANSFER.read_text())
+    assert set(model_run) == set(row_run)
+    for name, value in row_run.items():
+        assert model_run[name] == pytest.approx(value, abs=1e-20)
+
+
 def test_missing_or_garbled_transfer_figure_fails():
     text = TRANSFER.read_text()
     with pytest.raises(BlockError, match="ch2b_n_ff"):
@@ -172,3 +182,4 @@ def test_transfer_deck_known_answer(tmp_path):
     assert values["ch1_error_ff"] == pytest.approx(0.6, abs=1e-3)
     assert values["ch2_error_ff"] == pytest.approx(-0.4, abs=1e-3)
     assert values["ch2_pair_error_ff"] == pytest.approx(-0.4, abs=1e-3)
+

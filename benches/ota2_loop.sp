@@ -117,6 +117,26 @@ X2di   vdd 0 vdd vdd 0 loop_copy di2=1
 X2cv   vdd 0 vdd vdd 0 loop_copy cv2=1
 X2ci   vdd 0 vdd vdd 0 loop_copy ci2=1
 
+* Starting guesses: outputs at vcm, summing nodes at vcmi. Without them the eight copies'
+* operating point failed to converge at tt and 1.62 V, and the transient fallback left OTA2
+* near its rail.
+.nodeset v(x1dv.wp)=0.8 v(x1dv.wn)=0.8 v(x1dv.op)=0.8 v(x1dv.on)=0.8
++        v(x1dv.xint.s1p)=0.45 v(x1dv.xint.s1n)=0.45 v(x1dv.xsum.s2p)=0.45 v(x1dv.xsum.s2n)=0.45
+.nodeset v(x1di.wp)=0.8 v(x1di.wn)=0.8 v(x1di.op)=0.8 v(x1di.on)=0.8
++        v(x1di.xint.s1p)=0.45 v(x1di.xint.s1n)=0.45 v(x1di.xsum.s2p)=0.45 v(x1di.xsum.s2n)=0.45
+.nodeset v(x1cv.wp)=0.8 v(x1cv.wn)=0.8 v(x1cv.op)=0.8 v(x1cv.on)=0.8
++        v(x1cv.xint.s1p)=0.45 v(x1cv.xint.s1n)=0.45 v(x1cv.xsum.s2p)=0.45 v(x1cv.xsum.s2n)=0.45
+.nodeset v(x1ci.wp)=0.8 v(x1ci.wn)=0.8 v(x1ci.op)=0.8 v(x1ci.on)=0.8
++        v(x1ci.xint.s1p)=0.45 v(x1ci.xint.s1n)=0.45 v(x1ci.xsum.s2p)=0.45 v(x1ci.xsum.s2n)=0.45
+.nodeset v(x2dv.wp)=0.8 v(x2dv.wn)=0.8 v(x2dv.op)=0.8 v(x2dv.on)=0.8
++        v(x2dv.xint.s1p)=0.45 v(x2dv.xint.s1n)=0.45 v(x2dv.xsum.s2p)=0.45 v(x2dv.xsum.s2n)=0.45
+.nodeset v(x2di.wp)=0.8 v(x2di.wn)=0.8 v(x2di.op)=0.8 v(x2di.on)=0.8
++        v(x2di.xint.s1p)=0.45 v(x2di.xint.s1n)=0.45 v(x2di.xsum.s2p)=0.45 v(x2di.xsum.s2n)=0.45
+.nodeset v(x2cv.wp)=0.8 v(x2cv.wn)=0.8 v(x2cv.op)=0.8 v(x2cv.on)=0.8
++        v(x2cv.xint.s1p)=0.45 v(x2cv.xint.s1n)=0.45 v(x2cv.xsum.s2p)=0.45 v(x2cv.xsum.s2n)=0.45
+.nodeset v(x2ci.wp)=0.8 v(x2ci.wn)=0.8 v(x2ci.op)=0.8 v(x2ci.on)=0.8
++        v(x2ci.xint.s1p)=0.45 v(x2ci.xint.s1n)=0.45 v(x2ci.xsum.s2p)=0.45 v(x2ci.xsum.s2n)=0.45
+
 .control
 op
 

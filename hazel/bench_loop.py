@@ -29,7 +29,8 @@ FIGURES = {
                   "ugf1_mhz", "cm_ugf1_mhz", "cm_ugf2_mhz", "loop2_peak_db"],
 }
 
-ECHO = re.compile(rf"^(\w+) = ({blocks.NUMBER})$", re.MULTILINE)
+ECHO      = re.compile(rf"^(\w+) = ({blocks.NUMBER})$", re.MULTILINE)
+FALLBACK  = re.compile(r"^Note: Transient op started", re.MULTILINE)
 
 
 # ----------------------------------------------------------------------------
@@ -101,7 +102,11 @@ def build(template, header, cells_path):
 # ----------------------------------------------------------------------------
 
 def figures(text, wanted):
-    # every "name = number" line that the deck echoes, the wanted ones exactly once
+    # Every "name = number" line that the deck echoes, the wanted ones exactly once. A DC point
+    # that Newton did not reach comes from a transient that the chokes keep far from DC, so
+    # such a run gives no figure.
+    if FALLBACK.search(text):
+        raise BlockError("the operating point fell back to a transient")
     found = {}
     for name, value in ECHO.findall(text):
         if name in found:

@@ -35,12 +35,12 @@ ALLOWED = {
         "kT/C noise, counted by the model, out of the density"),
     "benches/ota1_gain.sp": (
         {"Cfp", "Cfn"},
-        "the gain is read from slow ramps, where a 1.5 pF feedback capacitor in place of CI "
-        "only sets the ramp's rate, not the DC gain"),
+        "the gain is the ratio of output to gate increments along a slow ramp, which the "
+        "plain capacitor standing for CI closes the loop for but does not set"),
     "benches/model/ota_gain.sp": (
         {"Cfp1", "Cfn1", "Cfp2", "Cfn2"},
-        "the gains are read from slow ramps, where the feedback capacitors in place of CI and "
-        "Cf only set the ramps' rate, not the DC gain"),
+        "each gain is the ratio of output to gate increments along a slow ramp, which the "
+        "plain capacitors standing for CI and Cf close the loops for but do not set"),
 }
 
 
@@ -205,3 +205,35 @@ def test_probe_ports_are_checked():
 def test_loop_decks_define_the_probe():
     for bench in bench_loop.FIGURES:
         bench_loop.check_probe((ROOT / "benches" / f"{bench}.sp").read_text().splitlines())
+
+
+# ----------------------------------------------------------------------------
+# Loop figures
+# ----------------------------------------------------------------------------
+
+LOG = """\
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+pm_deg = 80.31
+cm_pm_deg = 84.93
+"""
+
+
+def test_figures_are_read_once_each():
+    assert bench_loop.figures(LOG, ["pm_deg", "cm_pm_deg"]) == {"pm_deg": 80.31, "cm_pm_deg": 84.93}
+    with pytest.raises(BlockError, match="no figure ugf1_mhz"):
+        bench_loop.figures(LOG, ["pm_deg", "ugf1_mhz"])
+    with pytest.raises(BlockError, match="printed twice"):
+        bench_loop.figures(LOG + "pm_deg = 81\n", ["pm_deg"])
+
+
+def test_withdrawn_figure_fails():
+    text = LOG.replace("pm_deg = 80.31", "operating point check failed\npm_deg = ")
+    with pytest.raises(BlockError, match="no figure pm_deg"):
+        bench_loop.figures(text, ["pm_deg"])
+
+
+def test_transient_operating_point_fails():
+    text = "Note: source stepping failed\nNote: Transient op started\n" + LOG
+    with pytest.raises(BlockError, match="fell back to a transient"):
+        bench_loop.figures(text, ["pm_deg"])

@@ -14,8 +14,6 @@ FS         = 0.8       # full scale, V differential
 G          = 2.0 / 3   # Cs / CI
 C_BRANCH   = 0.4       # OTA2 branch on w[n]
 D_BRANCH   = -0.3      # OTA2 branch on w[n-1]
-VCM        = 0.8
-VCMI       = 0.45
 
 # Timing
 EDGE_MARGIN  = 30e-9   # end of phase 1 before the clock falls
@@ -204,18 +202,6 @@ def rms(values):
 # ----------------------------------------------------------------------------
 # Start-up
 # ----------------------------------------------------------------------------
-
-def valid_state(yp, yn, wp, wn, op, on, s1p, s1n, vdd):
-    yp_high, yp_low = logic_levels(yp, vdd)
-    yn_high, yn_low = logic_levels(yn, vdd)
-    wp, wn, op, on, s1p, s1n = (np.asarray(a, dtype=float) for a in (wp, wn, op, on, s1p, s1n))
-    bits = (yp_high | yp_low) & (yn_high | yn_low) & ~(yp_high & yn_high)
-    common_modes = ((np.abs((wp + wn) / 2 - VCM) < 0.1)
-                    & (np.abs((op + on) / 2 - VCM) < 0.1)
-                    & (np.abs((s1p + s1n) / 2 - VCMI) < 0.05))
-    swing = np.abs(wp - wn) < 1.0
-    return bits & common_modes & swing
-
 
 def startup_time(instants, valid, min_settled=MIN_SETTLED):
     instants = np.asarray(instants, dtype=float)

@@ -250,16 +250,6 @@ def test_startup_time_rejects(valid):
         measure.startup_time(np.arange(20.0), np.array(valid, dtype=bool))
 
 
-def test_valid_state_each_condition():
-    good = dict(yp=1.8, yn=0.0, wp=1.0, wn=0.65, op=0.85, on=0.8, s1p=0.47, s1n=0.45)
-    assert measure.valid_state(vdd=1.8, **good)
-    for name, value in [("yp", 0.9), ("yn", 1.8), ("wp", 1.3), ("wn", 0.1), ("op", 1.02),
-                        ("s1p", 0.56), ("s1n", 0.30)]:
-        assert not measure.valid_state(vdd=1.8, **{**good, name: value}), name
-    wide = {**good, "wp": 1.31, "wn": 0.3}
-    assert not measure.valid_state(vdd=1.8, **wide)
-
-
 def ramped_clock(period, count, ramp, vdd=1.8, step=None):
     # Clock of 2 % edges whose high level follows a supply ramp from zero
     step = step or period / 50

@@ -507,8 +507,9 @@ common mode is settled, but the larger capacitors slow the differential settling
 800 ns, where it reaches 0.1 % after about 900 ns. The integrator's offset at the code that injects
 nothing (trim_code64) is the systematic offset of the redrawn OTA1 of finding G5 in the design
 review, and it passes 1 mV at the two low-supply crossings (-1.00 mV and -1.37 mV). The three misses
-stand in the pending list until the OTA1 redesign of the noise and mismatch budget, which must
-meet them at these crossings.
+stood in the pending list until the OTA1 redesign of the noise and mismatch budget, which must
+meet them at these crossings. The two offset misses were later traced to the read window, and the
+settled read meets them (section 8.4).
 
 3. Run time
 ===========
@@ -1045,6 +1046,13 @@ kit's separate process-variation library moves all MIM capacitors together throu
 parameter, but the sign-off samples do not use it. The model takes its capacitor mismatch from
 the same coefficient.
 
+The second design review read the term as 0.028 divided by the square root of the area, 0.179 %
+for a 0.5 pF unit. That was not reproduced. The files that the sign-off header includes set
+sw_mm_cmim to 4.7e-3 and mismatch_factor to 1 in every corner section, and the model bench's
+check of 200 units of each size at one seed measured 0.0306 % (tt) and 0.0308 % (ff_hot) for the
+15.66 um unit against 0.0297 % and 0.0299 % from the kit's expression, and 0.125 % and 0.128 % for
+the 3.8 um trim unit against 0.119 % and 0.122 % (section 8.1).
+
 7. Simulation conventions
 =========================
 
@@ -1053,3 +1061,179 @@ The sky130_fd_sc_hd cells of clkgen, dac_decoder, trim_dac and the comparator la
 as the kit's netlist ships them, which gives no junction areas, so their junction loads are
 missing from every run. Every transient runs with Gear integration and the KLU solver, because
 the trapezoidal rule stepped through latch regeneration (section 1.1).
+
+8. Corrected measurements
+=========================
+
+The second design review found rows that measured a hand copy of a block or the bench itself
+rather than the IP, and a model whose capacitor mismatch it read as six times below the kit's.
+Each row whose measurement changed is listed below with its figures before and after, at tt,
+ss_cold and ff_hot. The figures before are those of the sign-off run of revision 3bc9f03, which
+the datasheet and the README gave, and for the sampled rows at ff_hot those of the 20 ns run of
+section 3 (revision 3c58523). The figures after come from ``signoff sim`` of each bench at
+one corner, at the revisions named in the sections that follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - After
+     - Status
+   * - sndr (dB)
+     - 75.43, 76.93, 74.43 (one capacitor seed)
+     - 75.42, 76.98, 74.49 (worst of 8 seeds)
+     - met
+   * - dynamic_range (dB)
+     - 81.49, 82.93, 80.49 (one capacitor seed)
+     - 81.71, 82.99, 80.56 (worst of 8 seeds)
+     - met
+   * - startup (us)
+     - 16.0, 16.0, 16.0
+     - 23.59, 22.62, 19.62
+     - met
+   * - trim_code64, now integrator_offset (mV)
+     - -0.84, -0.80, -0.87
+     - -0.023, -0.009, -0.046
+     - met
+   * - trim_lsb (uV)
+     - 298.1, 309.5, 295.0
+     - 298.2, 310.1, 286.0
+     - met
+   * - trim_range_high and trim_range_low (mV), new
+     - none
+     - +18.79 and -19.08, +19.54 and -19.84, +18.02 and -18.30
+     - pending
+   * - hold_match, now three rows (fF)
+     - -0.15, -0.16, -0.15 (same-side CI, no coupling)
+     - Ch1 -0.70, Ch2 -0.22, Ch2a against Ch2b -0.30 at tt
+     - met at tt
+   * - offset_sampled at ff_hot, largest magnitude (mV)
+     - 3.168
+     - 1.765
+     - met
+   * - trim_lsb_sampled at ff_hot, lowest (uV)
+     - 290.75
+     - 285.46
+     - met
+   * - offset_calibrated at ff_hot, worst (mV)
+     - -0.275
+     - -0.263 (signoff sim of the calibration bench at revision e0d260b, 8 samples)
+     - met
+
+8.1 The model on the kit's capacitor mismatch
+---------------------------------------------
+
+The model draws every capacitor of each side with its own relative sigma, which the model bench
+computes from the kit's expression for cap_mim_m3_1 and the units that circuits/ give that
+capacitor, so that a 1.5 pF hold of three units takes 0.017 % and a 31.25 fF trim unit 0.12 %.
+In the same run the bench draws 200 units of the array's size and 200 of the trim unit's at one
+seed with the kit's mismatch switch on, and it stops unless each measured sigma lies in the
+99.9 % chi-square band of its sample count around the model's value (0.84 to 1.17 times it). The
+figures are in section 6, and they agree with the coefficient that the model used before, so the
+six-fold gap of the review (finding G1) does not exist in this kit.
+
+sndr and dynamic_range are now the worst of eight named capacitor seeds at each corner, each
+seed's figure printed, with OTA, comparator and trim parameters those of the corner. The
+integrator ratios are the signed ratios of the transfer deck, coupling included, from the same
+extracted run that the hold rows judge. At ff_hot the eight seeds give SNDR of 74.49 dB to
+74.62 dB and DR of 80.56 dB to 80.77 dB, a spread of 0.2 dB, far from the 1 dB that the review
+expected of the ping-pong pair, because that estimate rested on the larger coefficient. The bench
+also prints DR referred to the sine MSA of the same seed (finding G11): 80.02 dB, 81.39 dB and
+78.99 dB at tt, ss_cold and ff_hot, with the MSA at -1.7, -1.6 and -1.6 dBFS (signoff sim of the
+model bench at revision e0d260b, one corner at a time).
+
+8.2 The start-up row read the bench's clear
+-------------------------------------------
+
+The start-up bench released clear at a fixed cycle and sampled the state once a cycle, so the
+figure was the bench's clear, 16.0 us at every corner. The clock now runs from the start of the
+supply ramp, clear falls when the supply reaches 90 %, and the figure is the later of two
+instants from interpolated waveforms: every OTA's input and output common mode within 1 % of its
+final value and its CMFB node within 5 mV, and the first cycle from which w and v follow the
+loop's recurrences within 0.02 FS. OTA1's input common mode sets it at every corner. The figures
+of each node are below (signoff sim of the start-up bench at revision 97b7e96, 48 cycles, which
+runs of 40, 48, 56 and 64 cycles showed to be final).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node settled (us)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - OTA1 input common mode
+     - 23.59
+     - 22.62
+     - 19.62
+   * - OTA1 output common mode
+     - 19.87
+     - 18.43
+     - 15.53
+   * - OTA1 CMFB node
+     - 13.98
+     - 17.57
+     - 13.52
+   * - OTA2 input common mode
+     - 14.11
+     - 16.06
+     - 13.89
+   * - OTA2 output common mode
+     - 14.11
+     - 15.33
+     - 14.13
+   * - OTA2 CMFB node
+     - 6.71
+     - 6.97
+     - 6.40
+   * - First cycle that follows the recurrences
+     - 10.98
+     - 12.94
+     - 12.94
+
+OTA1's input common mode dips by about 0.3 V at tt just after clear falls before it returns,
+which this bench shows but no row limits.
+
+8.3 The integrator's ratios as the loop applies them
+----------------------------------------------------
+
+The hold_match row compared Ch1, Ch2a and Ch2b with the CI of their own side and left out the
+charge that each bottom plate couples into the other summing node. Ch2a and Ch2b dump into the
+other side's node, so the row compared the wrong pair for them. The transfer deck now reports the
+charge that each bottom plate delivers onto both summing nodes in its transfer phase, and the
+rows take Ch1 against its own CI, each Ch2 member against the CI that it meets, and Ch2a against
+Ch2b, signed, coupling included (finding G4). At tt the three read -0.70 fF, -0.22 fF and
+-0.30 fF against 1.5 fF (signoff sim of the transfer deck at revision a865b34), so the two rows
+that gate at once are met and hold_match is retired. The model reads its ratios from the same
+run, and a test compares the two.
+
+8.4 The offset read and the trim range
+--------------------------------------
+
+The calibration and trim_step decks read w in cycles 4 to 9 after a clear that followed the
+power-up by a few cycles, where the second difference still decays (section 4.2, finding G12).
+One trim_step deck now runs four cases in one transient: code 64 from cycle 10 after the
+power-up, then code 64, code 0 and code 127, each from a clear and read over six cycles. The
+clear brings back none of the power-up's start-up, so the second case gives the settled offset,
+and the first less the second what the start-up still leaves, 0.011 mV at tt, 0.018 mV at
+ss_cold and 0.013 mV at ff_hot. The calibration bench runs the same deck with short asserted and the pins at +0.5 FS in
+the first case and -0.9 FS in the second.
+
+With the settled read, the -0.84 mV that the review traced to OTA1's lane order (finding G5)
+falls to -0.023 mV at tt, so most of it was the start-up that the window read. The lane order is
+still to be mirrored with the redrawn OTA1. The trim_step bench keeps 5 ns steps, and the
+calibration bench runs the deck at 20 ns, which moved the offset by 0.0014 mV, 0.0001 mV and
+0.0025 mV and the trim step by 0.01 uV, 0.01 uV and 0.02 uV at tt, ss_cold and ff_hot (signoff sim
+of trim_step at 20 ns at revision c96cadd, and at 5 ns at revision c96cadd for tt and e0d260b for
+ss_cold and ff_hot, which hold the same deck).
+
+The new trim range rows take codes 0 and 127 against code 64, input-referred. They miss at every
+corner, because the steps of 286 uV to 310 uV fall short of the 312.5 uV that 7 bits centred on 64
+need (finding G6), and stand in the pending list until the trim units are resized.
+
+At the two crossings where trim_code64 had missed (section 2), the settled read gives
+-0.019 mV at ff, 85 C, 1.62 V with passives low, against -1.00 mV, and -0.012 mV at ss, -40 C,
+1.62 V with passives low, against -1.37 mV, with trim steps of 285.1 uV and 285.6 uV and trim
+ranges of +17.96 mV and -18.25 mV, and +18.01 mV and -18.27 mV (signoff sim of the trim_step
+bench of benches/crossings.toml at revision e0d260b). Those misses were also the start-up that
+the window read, and the crossing row in the pending list is removed.

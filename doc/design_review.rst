@@ -8,7 +8,8 @@ Hazel-Sigma design review
 The plan was reviewed before any circuit existed, and again later by a second reading of the plan
 and the specification. Each finding below was worked as a concrete failing case. The plan was then
 fixed, and no limit of the specification was eased. The first cut, once it had landed, was read as
-netlists and run from a clean clone; that review gave findings F1 to F5. Each finding names the bench, row or recorded
+netlists and run from a clean clone; that review gave findings F1 to F5. A third reading, of
+revision bc06ad2, gave findings G1 to G11, and G12 was found while G10 was worked. Each finding names the bench, row or recorded
 run that covers it in this project, and where it stands.
 
 2. Findings
@@ -177,6 +178,75 @@ The table below lists every finding with its failing case, severity, fix and cov
      - Row comparator_decision (slack of the decision at 1 mV overdrive against the start of
        phase 2) at every corner.
      - met (slack at least 11.0 ns (ff_hot), 20.1 ns at ss_cold, clean-clone run of revision 3f3f941)
+   * - G1
+     - The model's capacitor mismatch was read as 0.028 divided by the square root of the area,
+       six times the coefficient that the model used, so sndr and dynamic_range were expected to
+       miss at ff_hot.
+     - serious
+     - The model draws every capacitor with the sigma of the kit's expression for its units,
+       checks it against 200 kit units of each size in the same run, and takes sndr and dr_db as
+       the worst of eight named capacitor seeds.
+     - Model bench at every corner: the MIM check (stops outside the 99.9 % chi-square band),
+       rows sndr and dynamic_range; tests/test_model.py and tests/test_bench_model.py pin the
+       seeds, the kit's term and the ratios.
+     - met (the kit's files give 4.7e-3, not 0.028, design notes 6; worst of 8 seeds 74.49 dB and
+       80.56 dB at ff_hot, design notes 8.1)
+   * - G2
+     - The loop and operating-point benches ran on hand copies of integrator1, the summer and
+       OTA1's tail.
+     - serious
+     - The loop benches instantiate integrator1 and the summer with a probe of the bench's own;
+       the operating-point bench reads the IP's devices; a test fails on any copy.
+     - Benches ota1_loop, ota2_loop and ota_op at every corner; the copy test of tests/ with its
+       planted case.
+     - G2STATUS
+   * - G3
+     - The start-up row read the bench's clear at a fixed cycle.
+     - serious
+     - Clock from the supply ramp, clear at 90 % of the supply, common-mode settling and the
+       first cycle of the recurrences from interpolated waveforms.
+     - Bench startup, row startup, at every corner; tests/test_measure.py with a synthetic tail
+       after clear.
+     - met (23.59 us, 22.62 us and 19.62 us against 50 us, design notes 8.2)
+   * - G4
+     - The hold row compared each hold with its own side's CI without coupling, and
+       caps_int1 has no full dummy ring.
+     - serious
+     - Signed ratios with coupling as rows and as the model's ratios; dummy ring, centroids and
+       a placement check with the redrawn array.
+     - Drawn-core bench caps_transfer, rows hold_ch1_match, hold_ch2_match and hold_pair_match.
+     - rows met (design notes 8.3); the drawing and its placement check are open
+   * - G5
+     - The integrator's offset at code 64 read -0.84 mV at tt after the OTA1 redraw.
+     - serious
+     - The row named for what it measures and read once the start-up has settled; mirrored
+       lanes with the redrawn OTA1.
+     - Bench trim_step, row integrator_offset, at every corner.
+     - row met (-0.023 mV at tt, design notes 8.4); the lane mirroring is open
+   * - G6
+     - The trim reaches +18.78 mV and -19.08 mV at tt, short of the +-20 mV range.
+     - moderate
+     - A range row from codes 0 and 127; trim units resized.
+     - Bench trim_step, rows trim_range_high and trim_range_low, at every corner.
+     - open (missed at every corner, in the pending list)
+   * - G7
+     - The one-sided CMFB case was deleted, and the OTA1 fault edits the layout script alone.
+     - moderate
+     - The CMFB case restored on the drawn CMFB; faults that change schematic and layout alike.
+     - Planted faults of signoff/hazel.toml.
+     - open
+   * - G8
+     - Figures labelled with the wrong source, a stale core picture, wrong sizing comments.
+     - minor
+     - Labels that follow each figure, a new picture, comments that say what the circuit does.
+     - Datasheet and doc/core.png.
+     - open
+   * - G9
+     - The logic bench could be filtered by the caller's environment and lacked cases.
+     - moderate
+     - The bench's own environment and test count, new cases, a status flag, a centred search.
+     - Logic bench, row logic_bench.
+     - open
    * - G10
      - The clean-clone ``.ci/run`` of revision bc06ad2 took 52 minutes on eight workers and 288
        CPU-minutes, so a two-core machine would pass the 120 minutes that a CI run may take.
@@ -192,15 +262,22 @@ The table below lists every finding with its failing case, severity, fix and cov
        30 minutes; 139 CPU-minutes and 74 minutes on two cores; 481 CPU-minutes and 73 minutes
        for 8a9d765 on a slower machine of the same kind; one transient for the four calibration
        cases tried and not kept, design notes 4.2; in the pending list)
+   * - G11
+     - DR is referred to a 0 dBFS sine that the loop cannot take.
+     - minor
+     - DR stays referred to 0 dBFS, as the reference paper relates DR and SNDR; the model bench
+       also prints DR referred to the MSA of each seed and the datasheet states both.
+     - Model bench, figures dr_msa_db and msa_dbfs at every corner.
+     - met (DR at the MSA 78.99 dB at ff_hot, design notes 8.1)
    * - G12
      - The calibration and trim_step decks read w in cycles 4 to 9 after the clear, where its
        second difference still decays: at tt sample 1 the window reads an offset of -1.48 mV
        and the settled loop about -0.54 mV.
      - serious
-     - Read the offset where the start-up has decayed, and report how far the window's figure
-       lies from the settled one.
-     - A 31-cycle run of the calibration deck at tt sample 1 (design notes 4.2).
-     - open (found while trying the cut of G10; in the pending list)
+     - One deck reads code 64 from cycle 10 after the power-up, then codes 64, 0 and 127 each
+       after a clear, and reports what the start-up leaves in the first read.
+     - Bench trim_step (figure d2w_startup_mv) and the calibration bench, at every corner.
+     - met (the start-up leaves 0.011 mV to 0.018 mV, design notes 8.4)
 
 3. Recorded runs
 ================

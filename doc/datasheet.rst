@@ -36,8 +36,8 @@ The main figures are listed below. Each measured figure names the run that made 
      - 1 pF a side
      - design
    * - Offset trim
-     - 7 bits, 0.3125 mV a step, +-20 mV input-referred
-     - design
+     - 7 bits, 0.3125 mV a step, +-20 mV input-referred (+18.02 mV and -18.30 mV reached at ff_hot)
+     - design; reach from transistors, signoff sim of the trim_step bench at revision e0d260b
    * - Supply, temperature
      - 1.62 V to 1.98 V, -40 C to 85 C
      - design
@@ -51,11 +51,14 @@ The main figures are listed below. Each measured figure names the run that made 
      - 0.80 FS DC, -1.5 dBFS sine
      - model on the parameters of each corner, ``make model-sweep`` (design review, recorded runs)
    * - SNDR at -6 dBFS, 4 kHz band, worst corner
-     - 74.43 dB (ff_hot)
-     - model on the parameters measured at each corner, sign-off run of revision 3bc9f03
-   * - Dynamic range, worst corner
-     - 80.49 dB (ff_hot)
-     - model, sign-off run of revision 3bc9f03
+     - 74.49 dB (ff_hot, worst of 8 capacitor seeds)
+     - model on the parameters measured at each corner, signoff sim of the model bench at revision e0d260b
+   * - Dynamic range referred to a 0 dBFS sine, worst corner
+     - 80.56 dB (ff_hot, worst of 8 capacitor seeds)
+     - model, same run
+   * - Dynamic range referred to the sine MSA, worst corner
+     - 78.99 dB (ff_hot, worst of 8 capacitor seeds)
+     - model, same run
    * - Input-referred offset after calibration
      - -0.29 mV to -0.03 mV over 24 mismatch samples
      - model with the offset of each transistor sample, sign-off run of revision 3bc9f03
@@ -330,9 +333,13 @@ the sign-off run of revision 3bc9f03; its sine MSA there is -1.4 dBFS over 8 rec
 ========================
 
 Every row of the specification is met in the sign-off run of revision 3bc9f03. The stretch rows
-are not: SNDR reaches 74.43 dB at ff_hot against 78 dB, and power is 156.7 uW against 150 uW,
+are not: SNDR reaches 74.49 dB at ff_hot against 78 dB, and power is 156.7 uW against 150 uW,
 because OTA1 was doubled to lower its noise (design notes, section 1.21). The margins of the
-sndr and dynamic_range rows at ff_hot are 0.43 dB and 0.49 dB. A CMFB that senses one output
+sndr and dynamic_range rows at ff_hot are 0.49 dB and 0.56 dB at the worst of 8 capacitor seeds
+(signoff sim of the model bench at revision e0d260b). The trim reaches +18.02 mV to +19.54 mV
+and -18.30 mV to -19.84 mV over the corners, short of the +-20 mV that the specification states,
+and the trim range rows of the project stand in the pending list until the trim units are
+resized (design notes, section 8.4). A CMFB that senses one output
 twice is caught only at ss_cold. Only OTA1, its CMFB, the input switches and caps_int1 are drawn,
 and the routed logic is not placed with them. The on-chip input mux and the sinc3 decimator are
 later work.

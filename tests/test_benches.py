@@ -32,7 +32,8 @@ ALLOWED = {
          "XCdp", "XCdn", "XCep", "XCen", "XCyp", "XCyn", "XCsp", "XCsn", "XCk2p", "XCk2n"},
         "ngspice has no periodic noise analysis, so each amplifier is held in its working phase "
         "with that phase's capacitors wired straight to its nodes, which keeps the switches' "
-        "kT/C noise, counted by the model, out of the density"),
+        "kT/C noise, counted by the model, out of the density; "
+        "test_noise_deck_capacitors_match_the_circuits holds each to the IP's capacitors"),
     "benches/ota1_gain.sp": (
         {"Cfp", "Cfn"},
         "the gain is the ratio of output to gate increments along a slow ramp, which the "
@@ -154,6 +155,64 @@ def test_resized_tail_fails_the_replica():
     resized = circuit.replace("w=200 l=2 nf=20 ad=29 as=31.9", "w=240 l=2 nf=24 ad=29 as=31.9", 1)
     assert resized != circuit
     assert replica_differences(bench, resized) == ["w 200 against 240", "nf 20 against 24"]
+
+
+# ----------------------------------------------------------------------------
+# Noise deck capacitors
+# ----------------------------------------------------------------------------
+
+# Each capacitor of the noise deck against the IP capacitors that it stands for, in parallel,
+# in the half cycle where the a members sample
+CMFB_PAIR  = [("cmfb", "XCSP"), ("cmfb", "XCRAP")]
+TRIM_UNITS = {side: [("trim_dac", f"XC{side}{bit}") for bit in range(7)] for side in "PN"}
+NOISE_TWINS = {
+    "XCfp":  [("summer", "XCfp")],  "XCfn":  [("summer", "XCfn")],
+    "XCffp": [("summer", "XCffp")], "XCffn": [("summer", "XCffn")],
+    "XCcp":  [("summer", "XCcp")],  "XCcn":  [("summer", "XCcn")],
+    "XCdp":  [("summer", "XCdbp")], "XCdn":  [("summer", "XCdbn")],
+    "XCep":  [("summer", "XCebp")], "XCen":  [("summer", "XCebn")],
+    "XCsp":  [("summer", "XCeap")], "XCsn":  [("summer", "XCean")],
+    "XCyp":  [("summer", "XCyp")],  "XCyn":  [("summer", "XCyn")],
+    "XCk1p": CMFB_PAIR, "XCk1n": CMFB_PAIR, "XCk2p": CMFB_PAIR, "XCk2n": CMFB_PAIR,
+    "XCtp":  TRIM_UNITS["P"], "XCtn": TRIM_UNITS["N"],
+}
+AREA_TOLERANCE = 0.005
+
+
+def area(item):
+    _, _, _, model, params = item
+    return model, float(params["w"]) * float(params["l"])
+
+
+def noise_differences(bench_text, circuit_texts):
+    found = []
+    for name, twins in NOISE_TWINS.items():
+        model, value = area(netlist.element(bench_text, name))
+        parts = [area(netlist.element(circuit_texts[cell], twin)) for cell, twin in twins]
+        total = sum(part for _, part in parts)
+        if {part_model for part_model, _ in parts} != {model}:
+            found.append(f"{name}: model {model}")
+        elif abs(value - total) > AREA_TOLERANCE * total:
+            found.append(f"{name}: {value:.2f} um2 against {total:.2f} um2")
+    return found
+
+
+def circuit_texts():
+    return {cell: (CIRCUITS / f"{cell}.spice").read_text() for cell in ("summer", "cmfb", "trim_dac")}
+
+
+def test_noise_deck_capacitors_match_the_circuits():
+    assert set(NOISE_TWINS) == ALLOWED["benches/model/ota_noise.sp"][0]
+    bench = (ROOT / "benches" / "model" / "ota_noise.sp").read_text()
+    assert noise_differences(bench, circuit_texts()) == []
+
+
+def test_resized_feedback_capacitor_fails_the_noise_deck():
+    bench = (ROOT / "benches" / "model" / "ota_noise.sp").read_text()
+    texts = circuit_texts()
+    texts["summer"] = texts["summer"].replace("XCfp s2p op sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03",
+                                              "XCfp s2p op sky130_fd_pr__cap_mim_m3_1 w=12 l=12")
+    assert noise_differences(bench, texts) == ["XCfp: 121.66 um2 against 144.00 um2"]
 
 
 # ----------------------------------------------------------------------------

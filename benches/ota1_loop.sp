@@ -138,23 +138,21 @@ X2ci   vdd 0 vdd vdd 0 loop_copy ci1=1
 +        v(x2ci.xint.s1p)=0.45 v(x2ci.xint.s1n)=0.45 v(x2ci.xsum.s2p)=0.45 v(x2ci.xsum.s2n)=0.45
 
 .control
-op
+* The AC run keeps its own operating point as plot op1, so no second one is solved.
+option keepopinfo
+ac dec 40 1k 1g
 
 * operating point of every copy
 * A failed operating point or a servo left on a rail would give margins of another circuit, so
 * the figures are withdrawn unless both amplifiers sit at vcm with no differential output.
 let bad = 0
 foreach copy x1dv x1di x1cv x1ci x2dv x2di x2cv x2ci
-  let cm1 = 0.5*(v({$copy}.wp)+v({$copy}.wn))-v({$copy}.vcm)
-  let dm1 = v({$copy}.wp)-v({$copy}.wn)
-  let cm2 = 0.5*(v({$copy}.op)+v({$copy}.on))-v({$copy}.vcm)
-  let dm2 = v({$copy}.op)-v({$copy}.on)
+  let cm1 = 0.5*(op1.v({$copy}.wp)+op1.v({$copy}.wn))-op1.v({$copy}.vcm)
+  let dm1 = op1.v({$copy}.wp)-op1.v({$copy}.wn)
+  let cm2 = 0.5*(op1.v({$copy}.op)+op1.v({$copy}.on))-op1.v({$copy}.vcm)
+  let dm2 = op1.v({$copy}.op)-op1.v({$copy}.on)
   let bad = bad or abs(cm1) gt 0.01 or abs(dm1) gt 0.01 or abs(cm2) gt 0.01 or abs(dm2) gt 0.01
 end
-set opplot = $curplot
-
-ac dec 40 1k 1g
-let bad = {$opplot}.bad
 
 * Middlebrook: T = (Tv Ti - 1)/(Tv + Ti + 2)
 * differential quantities, immune to any common-mode residue

@@ -62,7 +62,7 @@ L2c    s2c   cm2   1e9
 * a replica: the same kit device and size, with every terminal forced to the voltage that the
 * drawn tail sees. The replica draws its current from a bench source and loads no node of the
 * amplifier. This bench runs without mismatch, so the replica is its original, and a test fails
-* the replica once its model, size or junctions leave those of circuits/ota1.spice.
+* the replica once its model, size or junctions leave those of OTA1's own tail.
 Vr1s   r1s   0     {vdd}
 Er1g   r1g   0     value={v(vbp)}
 Er1d   r1d   0     value={v(xo1.tail)}

@@ -1237,3 +1237,74 @@ At the two crossings where trim_code64 had missed (section 2), the settled read 
 ranges of +17.96 mV and -18.25 mV, and +18.01 mV and -18.27 mV (signoff sim of the trim_step
 bench of benches/crossings.toml at revision e0d260b). Those misses were also the start-up that
 the window read, and the crossing row in the pending list is removed.
+
+8.5 The loop and operating-point benches ran on hand copies
+-----------------------------------------------------------
+
+The OTA1 loop bench had tgate where integrator1 has nswitch, the OTA2 loop bench 37 tgates where
+the summer has tgate_small and nswitch, and the operating-point bench's tail replica was w=100
+nf=10 against OTA1's w=200 nf=20 (design review, finding G2). The loop benches now place
+integrator1, the summer and the quantizer as the modulator does, with every phase net held at a
+DC level, the fs/2 enable high, code 64 and y = +1, one copy for each phase and injection. Because
+ngspice can name a net inside a subcircuit but cannot break it, hazel.bench_loop opens each
+amplifier's inputs and CMFB connection in the levels' own text as the run includes it and closes
+them through the bench's probe. Nothing under circuits/ is copied or changed.
+
+On the real networks the operating point of the eight copies failed Newton at tt and 1.62 V, and
+ngspice's transient fallback left OTA2 near its rail with 12 dB of loop gain at 1 kHz against
+60.5 dB, while the run still printed a margin. Starting guesses at vcm and vcmi mended it, and a
+run whose operating point falls back to a transient, or leaves an amplifier more than 10 mV off
+vcm, now gives no figure. The table below gives each row before (the hand copies, sign-off run of
+revision 3bc9f03, which the old decks reproduce at tt) and after (signoff sim of ota1_loop,
+ota2_loop and ota_op at each corner, revision 63bf74a).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (deg, headroom in V)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ota1_stability
+     - 79.86 to 80.31
+     - 81.57 to 82.68
+     - 79.25 to 79.46
+   * - ota1_cm_stability
+     - 84.69 to 84.93
+     - 85.01 to 85.27
+     - 84.46 to 84.69
+   * - ota2_stability
+     - 82.77 to 82.56
+     - 83.75 to 86.29
+     - 82.11 to 81.20
+   * - ota2_cm_stability
+     - 65.23 to 70.59
+     - 63.61 to 69.11
+     - 65.98 to 71.22
+   * - ota2_stability_low_supply (1.62 V)
+     -
+     -
+     - 82.36 to 81.57
+   * - ota1_tail_headroom, ota2_tail_headroom
+     - 0.717, 0.758, unchanged
+     - 0.347, 0.387, unchanged
+     - 1.070, 1.111, unchanged
+
+In phase 1 and phase 2 OTA1 crosses at 2.58 MHz and 1.58 MHz at tt with 80.31 deg and 84.41 deg.
+OTA2's reset phase peaks at -40.7 dB to -32.1 dB, so it has no crossing to judge. With 1 pF on
+each summer output in place of 15 fF, on a copy made for the purpose, OTA2's crossing moved from
+2.43 MHz to 1.09 MHz and its margin from 82.6 deg to 86.6 deg, so a change to the IP now reaches
+the rows. The replica, now OTA1's size, reads the same V_DSAT as the tail itself on the schematic
+(0.09744 V at ss_cold), and a test fails it if its model, size or junctions drift from OTA1's.
+
+A test reads every deck under benches/ and fails one that places a switch, transistor or
+capacitor of the IP beside the IP's blocks, outside sources, source impedances, probes and loads
+that stand for the next stage, and planted cases (tests/cases/planted_tgate.sp and
+planted_transistor.sp) show that it does. Four decks
+keep listed elements with their reasons in the test: the ota_op tail replica (extraction renumbers
+OTA1's devices), the noise deck's capacitors (ngspice has no periodic noise analysis, and a test
+holds each to the area of the IP capacitor that it stands for), and the plain feedback capacitors
+of the two gain decks, which stand for CI and Cf and close the loop for the gain ramp without
+setting the gain. The
+loop runs take 72 s to 126 s each against 60 s and 16 s for the hand copies, about 7 CPU-minutes
+more in a sign-off.

@@ -199,7 +199,8 @@ The table below lists every finding with its failing case, severity, fix and cov
        the operating-point bench reads the IP's devices; a test fails on any copy.
      - Benches ota1_loop, ota2_loop and ota_op at every corner; the copy test of tests/ with its
        planted case.
-     - G2STATUS
+     - met (OTA1 at least 79.46 deg, 84.69 deg common mode; OTA2 at least 81.20 deg, 69.11 deg
+       common mode; signoff sim at the three corners, revision 63bf74a, design notes 8.5)
    * - G3
      - The start-up row read the bench's clear at a fixed cycle.
      - serious

@@ -71,7 +71,7 @@ overload-check: layout
 
 # each block's shortest bench at the crossings of the ranges
 CROSSINGS        := ss_cold_high_supply ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
-CROSSING_BENCHES := switches ota_op ota1_gain ota1_loop ota2_loop settling trim_step summer_impulse comparator startup
+CROSSING_BENCHES := switches ota_op ota1_gain ota1_loop ota2_loop settling trim_step summer_impulse comparator startup modulator
 
 crossings: layout
 	@mkdir -p build/crossings

@@ -328,6 +328,29 @@ which the row does not see. On a patched copy the model bench gave SNDR of 65.8 
 66.7 dB at tt, ss_cold and ff_hot (signoff sim of the model bench at revision 9dc54ab with the
 patch applied), with trim steps of 219 uV to 287 uV that the model accepts.
 
+1.23 The loop breaks at ff, 85 C and 1.98 V with resistors high
+---------------------------------------------------------------
+
+The whole-modulator bench had never run at a crossing of the ranges. At ff transistors, 85 C and
+1.98 V with resistors and capacitors high (ff_hot_passives_high) w swings to +-1.9 FS, and the
+recurrence residuals read 0.158 FS and 0.465 FS (loop_w, loop_v) at xin = +0.25 and 0.296 FS and
+0.536 FS at xin = -0.5 against 0.02 FS, with a conversion error of -0.0108 FS and 230.7 uW. The
+sinc2 mean still meets the conversion row, so only the recurrence rows see the fault. The w
+recurrence holds in every cycle where OTA1 does not clip, and the v recurrence misses by one
+decision level, in either direction, in about a fifth of the cycles, so the summer's DAC and error
+terms do not take the decision that the quantizer gives and that integrator1's DAC takes.
+
+Runs at the same transistors, temperature and supply with one passive high at a time (a scratch
+configuration of two corners, same revision) show that the resistors cause it. With capacitors
+high and resistors low both inputs meet the rows (loop_v 0.0044 FS and 0.0050 FS). With
+resistors high and capacitors low xin = +0.25 meets them and xin = -0.5 misses (loop_w 0.027 FS,
+loop_v 0.197 FS, error -0.0059 FS). The resistors of the modulator are the clock generator's RC
+delays (the phase skew, the non-overlap gap and the fs/2 flop's master delay), the comparator's
+load resistors and the bias filter, and the sizing comments of the first give their timing at
+ff_hot, where the resistors are low. The timing of those edges at this crossing has not been
+traced yet, so the cause is narrowed to the resistors and not yet found, and the fix is open. The
+sign-off corners meet every loop row, and the miss stands in the pending list.
+
 2. Range crossings
 ==================
 
@@ -510,6 +533,15 @@ review, and it passes 1 mV at the two low-supply crossings (-1.00 mV and -1.37 m
 stood in the pending list until the OTA1 redesign of the noise and mismatch budget, which must
 meet them at these crossings. The two offset misses were later traced to the read window, and the
 settled read meets them (section 8.4).
+
+The start-up bench of section 8.2 and the whole-modulator bench were then run at the crossings
+(signoff sim of benches/crossings.toml, one crossing at a time, revision ede82ea for the start-up
+and the modulator at ff_hot_passives_high). The start-up row reads 18.98 us, 20.52 us and
+25.13 us at ss_cold_high_supply, ff_hot_low_supply and ss_cold_passives_low, with OTA1's input
+common mode last to settle at each. At ff_hot_passives_high it gives no figure, because OTA1's
+input common mode still drifts by 24 mV over the last 16 cycles, and a 112-cycle run of the same
+deck still drifts by 42 mV. The loop itself fails there (section 1.23), which the target had never
+run, so the modulator bench is now one of the target's benches.
 
 3. Run time
 ===========

@@ -279,6 +279,16 @@ The table below lists every finding with its failing case, severity, fix and cov
        after a clear, and reports what the start-up leaves in the first read.
      - Bench trim_step (figure d2w_startup_mv) and the calibration bench, at every corner.
      - met (the start-up leaves 0.011 mV to 0.018 mV, design notes 8.4)
+   * - G13
+     - At ff transistors, 85 C and 1.98 V with resistors high the loop recurrences miss by one
+       decision level in about a fifth of the cycles and w swings to +-1.9 FS, at a crossing of
+       the ranges where the whole-modulator bench had never run.
+     - serious
+     - Not found yet; the resistors' delays or loads (clock generator, comparator loads, bias
+       filter) are the suspects.
+     - ``make crossings``, which now runs the modulator bench; runs with one passive high at a
+       time (design notes 1.23).
+     - open (found while the start-up bench was run at the crossings; in the pending list)
 
 3. Recorded runs
 ================

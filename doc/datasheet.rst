@@ -339,10 +339,10 @@ sndr and dynamic_range rows at ff_hot are 0.49 dB and 0.56 dB at the worst of 8 
 (signoff sim of the model bench at revision e0d260b). The trim reaches +18.02 mV to +19.54 mV
 and -18.30 mV to -19.84 mV over the corners, short of the +-20 mV that the specification states,
 and the trim range rows of the project stand in the pending list until the trim units are
-resized (design notes, section 8.4). At ff transistors, 85 C and 1.98 V with resistors high, a
-crossing of the ranges outside the sign-off corners, the loop recurrences miss and w swings to
-+-1.9 FS, while the sinc2 mean still meets the conversion row; the cause is narrowed to the
-resistors and is open (design notes, section 1.23). A CMFB that senses one output
+resized (design notes, section 8.4). At ff transistors, 85 C and 1.98 V with resistors and
+capacitors high, a crossing of the ranges outside the sign-off corners, the whole-modulator and
+start-up benches meet every row only with the kit's default step control (design notes, section
+1.23). A CMFB that senses one output
 twice is caught only at ss_cold. Only OTA1, its CMFB, the input switches and caps_int1 are drawn,
 and the routed logic is not placed with them. The on-chip input mux and the sinc3 decimator are
 later work.

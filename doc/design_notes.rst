@@ -328,28 +328,39 @@ which the row does not see. On a patched copy the model bench gave SNDR of 65.8 
 66.7 dB at tt, ss_cold and ff_hot (signoff sim of the model bench at revision 9dc54ab with the
 patch applied), with trim steps of 219 uV to 287 uV that the model accepts.
 
-1.23 The loop breaks at ff, 85 C and 1.98 V with resistors high
----------------------------------------------------------------
+1.23 The step control flipped the comparator's output latch at a crossing
+------------------------------------------------------------------------
 
 The whole-modulator bench had never run at a crossing of the ranges. At ff transistors, 85 C and
-1.98 V with resistors and capacitors high (ff_hot_passives_high) w swings to +-1.9 FS, and the
-recurrence residuals read 0.158 FS and 0.465 FS (loop_w, loop_v) at xin = +0.25 and 0.296 FS and
-0.536 FS at xin = -0.5 against 0.02 FS, with a conversion error of -0.0108 FS and 230.7 uW. The
-sinc2 mean still meets the conversion row, so only the recurrence rows see the fault. The w
-recurrence holds in every cycle where OTA1 does not clip, and the v recurrence misses by one
-decision level, in either direction, in about a fifth of the cycles, so the summer's DAC and error
-terms do not take the decision that the quantizer gives and that integrator1's DAC takes.
+1.98 V with resistors and capacitors high (ff_hot_passives_high) it gave w swinging to +-1.9 FS,
+recurrence residuals of 0.158 FS and 0.465 FS (loop_w, loop_v) at xin = +0.25 and 0.296 FS and
+0.536 FS at xin = -0.5 against 0.02 FS, a conversion error of -0.0108 FS, which the sinc2 mean
+still met, and 230.7 uW (signoff sim of benches/crossings.toml at revision ede82ea). The w
+recurrence held wherever OTA1 did not clip, and the v recurrence missed by one decision level in
+about a fifth of the cycles, so the summer's DAC term took a decision that the quantizer had not
+made.
 
-Runs at the same transistors, temperature and supply with one passive high at a time (a scratch
-configuration of two corners, same revision) show that the resistors cause it. With capacitors
-high and resistors low both inputs meet the rows (loop_v 0.0044 FS and 0.0050 FS). With
-resistors high and capacitors low xin = +0.25 meets them and xin = -0.5 misses (loop_w 0.027 FS,
-loop_v 0.197 FS, error -0.0059 FS). The resistors of the modulator are the clock generator's RC
-delays (the phase skew, the non-overlap gap and the fs/2 flop's master delay), the comparator's
-load resistors and the bias filter, and the sizing comments of the first give their timing at
-ff_hot, where the resistors are low. The timing of those edges at this crossing has not been
-traced yet, so the cause is narrowed to the resistors and not yet found, and the fix is open. The
-sign-off corners meet every loop row, and the miss stands in the pending list.
+With one passive high at a time in a scratch configuration, capacitors high alone met the rows
+and resistors high alone missed at xin = -0.5. A 21-cycle copy of the deck that also wrote the
+comparator's nodes at that corner showed the cause. When the strobe fell, the upper comparator's
+SR latch went from q low and qb high to q high and qb low between two written points 1.6 ns
+apart, with q rising while qb, an input of q's NOR gate, was still high, which the gate cannot do. The
+summer's DAC term passes the latch output while ph1 is high, so it applied +1 for a cycle that
+the quantizer had decided as 0. The same copy with the kit's default trtol and chgtol, and
+device bypass kept, had no such cycle, and with bypass off and the loosened pair kept it still
+had three. So the loosened truncation-error control of the modulator and start-up decks (section
+3) let the step cross the latch's hold in one step at this corner, and the circuit is not at
+fault.
+
+With the kit's default trtol and chgtol the whole-modulator bench meets every row at that
+crossing: loop_w 0.0010 FS and 0.0014 FS, loop_v 0.0044 FS and 0.0051 FS, conversion errors of
+-0.0002 FS and -0.0010 FS, trim polarity +0.0240 FS and 175.8 uW, at 213 to 216 points a cycle
+against 86. The start-up bench gives 39.96 us there, set by OTA1's input common mode (signoff sim
+of a scratch copy of each deck with only the options line changed, revision ede82ea). The
+sign-off decks keep the loosened pair, because at the sign-off corners the loop rows, which fail
+on such a flip, are met in every run, and the kit's defaults would cost about 2.5 times the
+points a cycle. The crossings target runs the decks as they are, so the modulator and start-up
+rows at ff_hot_passives_high stand in the pending list as misses of the bench.
 
 2. Range crossings
 ==================
@@ -535,13 +546,12 @@ meet them at these crossings. The two offset misses were later traced to the rea
 settled read meets them (section 8.4).
 
 The start-up bench of section 8.2 and the whole-modulator bench were then run at the crossings
-(signoff sim of benches/crossings.toml, one crossing at a time, revision ede82ea for the start-up
-and the modulator at ff_hot_passives_high). The start-up row reads 18.98 us, 20.52 us and
-25.13 us at ss_cold_high_supply, ff_hot_low_supply and ss_cold_passives_low, with OTA1's input
-common mode last to settle at each. At ff_hot_passives_high it gives no figure, because OTA1's
-input common mode still drifts by 24 mV over the last 16 cycles, and a 112-cycle run of the same
-deck still drifts by 42 mV. The loop itself fails there (section 1.23), which the target had never
-run, so the modulator bench is now one of the target's benches.
+(signoff sim of benches/crossings.toml, one crossing at a time, revision ede82ea). The start-up
+row reads 18.98 us, 20.52 us and 25.13 us at ss_cold_high_supply, ff_hot_low_supply and
+ss_cold_passives_low, with OTA1's input common mode last to settle at each. At
+ff_hot_passives_high the start-up bench gave no figure and the whole-modulator bench missed its
+loop rows, both from the decks' step control (section 1.23). With the kit's default tolerances
+they read 39.96 us and meet every row. The modulator bench is now one of the target's benches.
 
 3. Run time
 ===========

@@ -280,15 +280,16 @@ The table below lists every finding with its failing case, severity, fix and cov
      - Bench trim_step (figure d2w_startup_mv) and the calibration bench, at every corner.
      - met (the start-up leaves 0.011 mV to 0.018 mV, design notes 8.4)
    * - G13
-     - At ff transistors, 85 C and 1.98 V with resistors high the loop recurrences miss by one
-       decision level in about a fifth of the cycles and w swings to +-1.9 FS, at a crossing of
-       the ranges where the whole-modulator bench had never run.
-     - serious
-     - Not found yet; the resistors' delays or loads (clock generator, comparator loads, bias
-       filter) are the suspects.
-     - ``make crossings``, which now runs the modulator bench; runs with one passive high at a
-       time (design notes 1.23).
-     - open (found while the start-up bench was run at the crossings; in the pending list)
+     - At ff transistors, 85 C and 1.98 V with resistors and capacitors high, a crossing where
+       the whole-modulator bench had never run, the loop rows missed (loop_v 0.536 FS) because
+       the loosened step control let the comparator's output latch flip in one step.
+     - moderate
+     - The circuit is not at fault: with the kit's default tolerances every row is met there.
+       The sign-off decks keep their settings, guarded by the loop rows at every corner.
+     - ``make crossings``, which now runs the modulator bench; scratch runs with the default
+       tolerances (design notes 1.23).
+     - open for the crossings target (its modulator and start-up rows at that crossing are in
+       the pending list); met at the sign-off corners
 
 3. Recorded runs
 ================

@@ -42,8 +42,8 @@ The main figures are listed below. Each measured figure names the run that made 
      - 1.62 V to 1.98 V, -40 C to 85 C
      - design
    * - Power at 1.8 V, 27 C, typical
-     - 156.7 uW
-     - transistors, sign-off run of revision 3bc9f03
+     - 156.6 uW
+     - transistors, sign-off run of revision e069597
    * - Start-up calibration
      - 14,336 cycles, 28.0 ms at 512 kHz
      - RTL
@@ -52,7 +52,7 @@ The main figures are listed below. Each measured figure names the run that made 
      - model on the parameters of each corner, ``make model-sweep`` (design review, recorded runs)
    * - SNDR at -6 dBFS, 4 kHz band, worst corner
      - 74.49 dB (ff_hot, worst of 8 capacitor seeds)
-     - model on the parameters measured at each corner, signoff sim of the model bench at revision e0d260b
+     - model on the parameters measured at each corner, signoff sim of the model bench at revision e0d260b and sign-off run of revision e069597
    * - Dynamic range referred to a 0 dBFS sine, worst corner
      - 80.56 dB (ff_hot, worst of 8 capacitor seeds)
      - model, same run
@@ -60,8 +60,8 @@ The main figures are listed below. Each measured figure names the run that made 
      - 78.99 dB (ff_hot, worst of 8 capacitor seeds)
      - model, same run
    * - Input-referred offset after calibration
-     - -0.29 mV to -0.03 mV over 24 mismatch samples
-     - model with the offset of each transistor sample, sign-off run of revision 3bc9f03
+     - -0.29 mV to -0.06 mV over 24 mismatch samples
+     - model with the offset of each transistor sample, sign-off run of revision e069597
 
 2. Functions and pins
 =====================
@@ -242,7 +242,7 @@ run of model.loop at revision 273b6d4.
 =======
 
 The drawn blocks have the areas below, from ``signoff run signoff/hazel_core.toml`` of revision
-3bc9f03.
+e069597.
 
 .. list-table::
    :header-rows: 1
@@ -332,8 +332,8 @@ the sign-off run of revision 3bc9f03; its sine MSA there is -1.4 dBFS over 8 rec
 6. Not met and not built
 ========================
 
-Every row of the specification is met in the sign-off run of revision 3bc9f03. The stretch rows
-are not: SNDR reaches 74.49 dB at ff_hot against 78 dB, and power is 156.7 uW against 150 uW,
+Every row of the specification is met in the sign-off run of revision e069597. The stretch rows
+are not: SNDR reaches 74.49 dB at ff_hot against 78 dB, and power is 156.6 uW against 150 uW,
 because OTA1 was doubled to lower its noise (design notes, section 1.21). The margins of the
 sndr and dynamic_range rows at ff_hot are 0.49 dB and 0.56 dB at the worst of 8 capacitor seeds
 (signoff sim of the model bench at revision e0d260b). The trim reaches +18.02 mV to +19.54 mV

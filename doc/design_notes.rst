@@ -1006,6 +1006,68 @@ configurations. A clean-clone run of the same revision on a slower machine of th
 73 minutes and 481 CPU-minutes. The 150 CPU-minutes therefore hold on the faster machine alone,
 and with no margin, so the bound stays open in the pending list.
 
+The clean-clone ``.ci/run`` of revision e069597, after the corrected measurements of section 8,
+took 34 minutes 5 seconds of wall time and 12,132 s (202 CPU-minutes) of user time on eight
+workers, with SIGNOFF OPEN on signoff/hazel.toml (only the two trim range rows of the pending
+list missed) and SIGNOFF PASS on the drawn core. The table below gives its run folders
+(``make run-time``), 11,972 s in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds in all
+     - Largest run (s)
+   * - calibration
+     - 24
+     - 3759
+     - 186
+   * - modulator
+     - 7
+     - 2196
+     - 342
+   * - agreement
+     - 3
+     - 1476
+     - 527
+   * - model, and the OTA1 fault's reruns
+     - 3 + 3
+     - 795 + 739
+     - 273
+   * - trim_step
+     - 3
+     - 581
+     - 203
+   * - comparator
+     - 11
+     - 542
+     - 69
+   * - ota2_loop, ota1_loop
+     - 4 + 3
+     - 432 + 255
+     - 124
+   * - ota1_gain
+     - 4
+     - 412
+     - 109
+   * - flow, logic and its fault
+     - 3
+     - 191 + 35 + 32
+     - 191
+   * - settling, startup, summer_impulse and its fault, switches, ota_op
+     - 18
+     - 528
+     - 68
+
+Against d983785 the model bench and its fault reruns grew from 13.2 to 25.6 CPU-minutes, because
+SNDR and DR are now the worst of eight capacitor seeds and each seed's sine MSA takes about 8 s
+of the model's 9 s, and the loop benches grew by about 9 CPU-minutes, because they now simulate
+integrator1, the summer and the quantizer in place of hand copies (section 8.5). The decks that did
+not change took 10 % to 40 % longer than in the run of d983785 (ota1_gain 412 s against 300 s,
+comparator 542 s against 420 s), so part of the rise is the machine. The bound stays open in the
+pending list.
+
 4.2 One transient for the four calibration cases
 ------------------------------------------------
 

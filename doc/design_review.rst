@@ -261,7 +261,8 @@ The table below lists every finding with its failing case, severity, fix and cov
      - open (171 CPU-minutes and 27 minutes on eight workers at revision d983785, and
        144 CPU-minutes and 23 minutes at revision 8a9d765, against 150 CPU-minutes and
        30 minutes; 139 CPU-minutes and 74 minutes on two cores; 481 CPU-minutes and 73 minutes
-       for 8a9d765 on a slower machine of the same kind; one transient for the four calibration
+       for 8a9d765 on a slower machine of the same kind; 202 CPU-minutes and 34 minutes at
+       revision e069597 after the corrected measurements; one transient for the four calibration
        cases tried and not kept, design notes 4.2; in the pending list)
    * - G11
      - DR is referred to a 0 dBFS sine that the loop cannot take.

@@ -40,9 +40,10 @@ doc/datasheet.rst.
 
 ## 2. Results
 
-The figures below come from one clean-clone run of `.ci/run` at revision 3bc9f03 with an empty
-HOME (`signoff run signoff/hazel.toml -j 8`, SIGNOFF PASS, 39 of 39 spec items and 3 of 3
-faults, 52 minutes of wall time in all); doc/datasheet.rst lists every row from the same run.
+The figures below come from one clean-clone run of `.ci/run` at revision e069597 with an empty
+HOME (`signoff run signoff/hazel.toml -j 8`, SIGNOFF OPEN: 39 of 41 spec items, the two trim
+range rows of the pending list missed, and 3 of 3 faults, 34 minutes of wall time in all);
+doc/datasheet.rst lists every row from the same run.
 In every transistor bench OTA1, its CMFB, the
 input switches and caps_int1 are simulated as extracted from the drawn core (Magic,
 capacitance only), and the other blocks from their schematics with junction areas and estimated
@@ -53,23 +54,24 @@ seeds.
 
 | Row | Source | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| sndr, SNDR at -6 dBFS (dB) | model | at least 74 | 75.43 | 76.93 | 74.43 |
-| dynamic_range (dB) | model | at least 80 | 81.49 | 82.93 | 80.49 |
-| offset_calibrated, 8 samples a corner (mV) | model, offset from transistors | within 0.5 | -0.29 to -0.03 over the 24 samples (final codes 53 to 74) | | |
-| conversion, error at xin = +0.25 and -0.5 (FS) | transistors | within 0.02 | -0.0001, -0.0004 | 0.0000, -0.0002 | -0.0002, -0.0004 |
+| sndr, SNDR at -6 dBFS, worst of 8 capacitor seeds (dB) | model | at least 74 | 75.42 | 76.98 | 74.49 |
+| dynamic_range, worst of 8 capacitor seeds (dB) | model | at least 80 | 81.71 | 82.99 | 80.56 |
+| offset_calibrated, worst of 8 samples (mV) | model, offset from transistors | within 0.5 | -0.286 (codes 57 to 69) | -0.287 (57 to 68) | -0.263 (57 to 70) |
+| conversion, error at xin = +0.25 and -0.5 (FS) | transistors | within 0.02 | -0.0001, -0.0003 | -0.0001, -0.0001 | -0.0001, -0.0007 |
 | settling after 800 ns (%) | transistors | at most 0.1 | 0.029 | 0.017 | 0.025 |
-| power (uW) | transistors | at most 250 | 156.7 | | |
-| ota1_stability, ota1_cm_stability (deg) | transistors | 60, 45 | 79.9, 84.7 | 81.6, 85.0 | 79.2, 84.5 |
-| ota2_stability, ota2_cm_stability (deg) | transistors | 60, 45 | 82.8, 65.2 | 83.7, 63.6 | 82.1, 66.0 |
-| startup (us) | transistors | at most 50 | 16.0 | 16.0 | 16.0 |
-| model_agreement (FS) | model against transistors, xin = -0.5 | within 0.01 | 0.0000 | -0.0001 | -0.0001 |
+| power (uW) | transistors | at most 250 | 156.6 | | |
+| ota1_stability, ota1_cm_stability (deg) | transistors, integrator1 and summer | 60, 45 | 80.3, 84.9 | 82.7, 85.3 | 79.5, 84.7 |
+| ota2_stability, ota2_cm_stability (deg) | transistors, integrator1 and summer | 60, 45 | 82.6, 70.6 | 86.3, 69.1 | 81.2, 71.2 |
+| startup, from the supply ramp (us) | transistors | at most 50 | 23.59 | 22.62 | 19.62 |
+| model_agreement (FS) | model against transistors, xin = -0.5 | within 0.01 | -0.0001 | -0.0002 | +0.0002 |
 | logic_bench, logic_reset (count) | RTL | 0 | 0, 0 | | |
 | flow_violations, setup and hold slack (ns) | routed logic, slow and fast, 5 % derate | 0, at least 0 | 0, 762.1, 0.229 | | |
 | ota1_dc_gain over +-0.45 V a side (dB) | transistors | at least 66 | 73.5 | 73.7 | 72.0 (67.3 at 1.62 V) |
-| trim_lsb (uV), trim_code64 (mV) | transistors | 281.25 to 343.75, within 1 | 298.1, -0.84 | 309.5, -0.80 | 295.0, -0.87 |
-| loop_w and loop_v residuals, worst (FS) | transistors | at most 0.02 | 0.0010, 0.0005 | 0.0008, 0.0052 | 0.0012, 0.0051 |
+| trim_lsb (uV), integrator_offset (mV) | transistors | 281.25 to 343.75, within 1 | 298.2, -0.023 | 310.1, -0.009 | 286.0, -0.046 |
+| trim_range_high, trim_range_low (mV) | transistors | at least 19.69, at most -20.0 | 18.79, -19.08 (pending) | 19.54, -19.84 (pending) | 18.02, -18.30 (pending) |
+| loop_w and loop_v residuals, worst (FS) | transistors | at most 0.02 | 0.0006, 0.0006 | 0.0006, 0.0052 | 0.0015, 0.0052 |
 
-The stretch rows read 74.43 dB at worst against 78 dB (sndr_stretch) and 156.7 uW against
+The stretch rows read 74.49 dB at worst against 78 dB (sndr_stretch) and 156.6 uW against
 150 uW (power_stretch); they gate nothing. Every other row of the project's own (switch
 resistances, tail headroom, summer response, trim polarity, the sampled offset, threshold and
 trim step) is met at every corner, and datasheet section 5 lists them. The four planted faults
@@ -78,11 +80,11 @@ the layout script, one hold unit on the wrong side of caps_int1) are caught by t
 
 The drawn core (doc/core.png, made by `make picture`) is judged by `signoff run
 signoff/hazel_core.toml` of kind analog: DRC zero and an LVS match for every drawn block, and its
-rows on each block alone, extracted. Figures from the same run (SIGNOFF PASS, 130 s of spec time):
+rows on each block alone, extracted. Figures from the same run (SIGNOFF PASS, 95 s of spec time):
 
 | Drawn block | Area (um2) | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| caps_int1 | 21827 | hold_match, Ch1, Ch2a, Ch2b minus CI (fF) | within 1.5 | -0.15 | -0.16 | -0.15 |
+| caps_int1 | 21827 | hold_ch1_match, hold_ch2_match, hold_pair_match, signed with coupling (fF) | within 1.5 | -0.70, -0.22, -0.30 | -0.70, -0.22, -0.30 | -0.70, -0.22, -0.30 |
 | bootstrap_switch (each of two) | 472.4 | input_switch_ron, 0.4 V to 1.2 V (ohm) | at most 500 | 266 | 315 | 255 |
 | ota1 | 28025 | ota1_dc_gain, closed through CI (dB) | at least 66 | 73.5 | 73.7 | 72.0 |
 | cmfb | 1464.5 | cmfb_common_mode (V) | 0.78 to 0.85 | 0.812 | 0.804 | 0.820 |
@@ -101,11 +103,11 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make` | draws the core, then the whole modulator at the typical corner (`signoff sim` of the modulator bench) |
 | `make test` | what CI runs: the pytest suite, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
-The clean-clone `.ci/run` of revision 8a9d765 took 23 minutes on eight workers and 144
-CPU-minutes of user time, and 73 minutes and 481 CPU-minutes on a slower machine of the same
-kind. The bound that the project sets itself is 150 CPU-minutes, so that a two-core machine
-stays within the 120 minutes of a CI run, and it holds on one machine only, with no margin
-(`signoff/pending`, row signoff_cost; design notes, where the time goes).
+The clean-clone `.ci/run` of revision e069597 took 34 minutes on eight workers and 202
+CPU-minutes of user time (8a9d765 took 23 minutes and 144 CPU-minutes on the same machine, and
+73 minutes and 481 CPU-minutes on a slower machine of the same kind). The bound that the project
+sets itself is 150 CPU-minutes, so that a two-core machine stays within the 120 minutes of a CI
+run, and it is not met (`signoff/pending`, row signoff_cost; design notes, where the time goes).
 
 Other targets, none of them run by CI:
 

@@ -68,7 +68,7 @@ Vvclear clear_src 0 PWL(0 0 1u {vdd} {tfirst + 2.75*period} {vdd} {tfirst + 2.75
 +                       {change(read_d) + period} {vdd} {change(read_d) + period + 2n} 0)
 Rclear  clear_src clear 1k
 Vvshort short_src 0 PWL(0 0 1u {vdd*short})
-Rshort  short_src short 1k
+Rshort  short_src short 1k $ logic pin driver, as on clear
 
 Vvt0 trim0 0 PWL(0 0 1u {vdd*bit(trim_a,0)} {change(read_b)} {vdd*bit(trim_a,0)}
 +                {change(read_b) + 2n} {vdd*bit(trim_b,0)} {change(read_c)} {vdd*bit(trim_b,0)}

@@ -54,14 +54,14 @@ def main():
 
     print(f"note: transistors and model at xin = {XIN}, the model without noise or mismatch, "
           f"parameters in {path}")
-    bench_model.print_figures({
+    blocks.print_figures({
         "error_fs":            model_mean - transistors["mean_fs"],
         "model_mean_fs":       model_mean,
         "transistor_mean_fs":  transistors["mean_fs"],
         "transistor_error_fs": transistors["error_fs"],
         "model_cycles":        float(cycles),
     })
-    bench_model.print_figures({f"seconds_{name}": seconds for name, seconds in corner.times.items()})
+    blocks.print_figures({f"seconds_{name}": seconds for name, seconds in corner.times.items()})
     print(f"seconds_bench = {time.monotonic() - start:.1f}")
     return 0
 

@@ -90,8 +90,7 @@ def main():
     searches = calibrate(offsets, trim_lsb, temp_c)
     for side, search in searches.items():
         print(f"trajectory_{side}: {' '.join(str(code) for code in search.trajectory)} -> {search.code}")
-    for name, value in figures(offsets, trim_lsb, searches).items():
-        print(f"{name} = {value:.6e}")
+    blocks.print_figures(figures(offsets, trim_lsb, searches))
     return 0
 
 

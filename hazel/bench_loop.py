@@ -131,8 +131,7 @@ def main(argv=sys.argv[1:]):
     except (BlockError, MeasureError) as error:
         print(f"hazel.bench_loop: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6e}")
+    blocks.print_figures(values)
     return 0
 
 

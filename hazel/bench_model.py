@@ -231,11 +231,6 @@ def summary(parameters):
     return figures
 
 
-def print_figures(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6e}")
-
-
 def main():
     start = time.monotonic()
     try:
@@ -281,9 +276,9 @@ def main():
         print(f"note: capacitor seeds {' '.join(str(seed) for seed in clipped)} clip at "
               f"{model.sweep.MSA_DBFS[0]:.1f} dBFS, the lowest level of the MSA grid, so no MSA is given")
     print(f"note: parameters in {path}")
-    print_figures(summary(parameters))
-    print_figures({f"seconds_{name}": seconds for name, seconds in corner.times.items()})
-    print_figures(figures)
+    blocks.print_figures(summary(parameters))
+    blocks.print_figures({f"seconds_{name}": seconds for name, seconds in corner.times.items()})
+    blocks.print_figures(figures)
     print(f"seconds_bench = {time.monotonic() - start:.1f}")
     return 0
 

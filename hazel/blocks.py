@@ -203,6 +203,12 @@ def parse_figures(text, names):
     return figures
 
 
+def print_figures(figures):
+    # one "name = value" line a figure, the form that signoff reads from a command
+    for name, value in figures.items():
+        print(f"{name} = {value:.6e}")
+
+
 # ----------------------------------------------------------------------------
 # Gain curve
 # ----------------------------------------------------------------------------

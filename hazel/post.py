@@ -248,8 +248,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"hazel.post {argv[0]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6e}")
+    blocks.print_figures(figures)
     return 0
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from hazel import bench_loop, netlist
+from hazel import bench_loop, blocks, netlist
 from hazel.blocks import BlockError
 
 ROOT     = Path(__file__).parent.parent
@@ -263,7 +263,8 @@ def test_probe_ports_are_checked():
 
 def test_loop_decks_define_the_probe():
     for bench in bench_loop.FIGURES:
-        bench_loop.check_probe((ROOT / "benches" / f"{bench}.sp").read_text().splitlines())
+        path = str(ROOT / "benches" / f"{bench}.sp")
+        bench_loop.check_probe(blocks.expand(path, ip_cells(), {path}))
 
 
 # ----------------------------------------------------------------------------

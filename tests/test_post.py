@@ -78,6 +78,18 @@ def run_post(bench, directory, monkeypatch, capsys, vdd=VDD):
     return status, figures, captured.err
 
 
+def failed_post(bench, case, record, directory, monkeypatch, capsys):
+    # A garbled file, no file or the given record, and the post must fail with no figure
+    if case == "garbled":
+        shutil.copy(CASES / "garbled.dat", directory / f"{bench}.dat")
+    elif case != "absent":
+        write_wrdata(directory / f"{bench}.dat", record)
+    status, figures, error = run_post(bench, directory, monkeypatch, capsys)
+    assert status != 0
+    assert figures == {}
+    return error
+
+
 def sinc2_by_hand(y):
     weights = [min(k + 1, 255 - k) for k in range(255)]
     return sum(weight * bit for weight, bit in zip(weights, y[-255:])) / 128**2
@@ -160,13 +172,7 @@ def test_modulator_failures(tmp_path, monkeypatch, capsys, case):
         index = np.nonzero(columns["yn"] == 0.0)[0][-50]
         columns["yp"][index - 3:index + 3] = VDD
         columns["yn"][index - 3:index + 3] = VDD
-    if case == "garbled":
-        shutil.copy(CASES / "garbled.dat", tmp_path / "modulator.dat")
-    elif case != "absent":
-        write_wrdata(tmp_path / "modulator.dat", columns)
-    status, figures, error = run_post("modulator", tmp_path, monkeypatch, capsys)
-    assert status != 0
-    assert figures == {}
+    error = failed_post("modulator", case, columns, tmp_path, monkeypatch, capsys)
     assert error.strip()
 
 
@@ -405,13 +411,7 @@ def test_startup_failures(tmp_path, monkeypatch, capsys, case, reason):
         record["on"][late] -= 0.025
     if case == "no_ramp":
         record["vddn"] = np.full(t.size, VDD)
-    if case == "garbled":
-        shutil.copy(CASES / "garbled.dat", tmp_path / "startup.dat")
-    elif case != "absent":
-        write_wrdata(tmp_path / "startup.dat", record)
-    status, figures, error = run_post("startup", tmp_path, monkeypatch, capsys)
-    assert status != 0
-    assert figures == {}
+    error = failed_post("startup", case, record, tmp_path, monkeypatch, capsys)
     assert re.search(reason, error), error
 
 

@@ -104,7 +104,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make test` | what CI runs: the pytest suite, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
 The clean-clone `.ci/run` of revision e069597 took 34 minutes on eight workers and 202
-CPU-minutes of user time (8a9d765 took 23 minutes and 144 CPU-minutes on the same machine, and
+CPU-minutes of user time (8a9d765 took 23 minutes and 144 CPU-minutes in an earlier clean-clone run, and
 73 minutes and 481 CPU-minutes on a slower machine of the same kind). The bound that the project
 sets itself is 150 CPU-minutes, so that a two-core machine stays within the 120 minutes of a CI
 run, and it is not met (`signoff/pending`, row signoff_cost; design notes, where the time goes).

@@ -545,6 +545,9 @@ stood in the pending list until the OTA1 redesign of the noise and mismatch budg
 meet them at these crossings. The two offset misses were later traced to the read window, and the
 settled read meets them (section 8.4).
 
+The 5.22 % at ff, 85 C and 1.62 V was read before start-up had ended, so it is a start-up figure
+and not a settling miss.
+
 The start-up bench of section 8.2 and the whole-modulator bench were then run at the crossings
 (signoff sim of benches/crossings.toml, one crossing at a time, revision ede82ea). The start-up
 row reads 18.98 us, 20.52 us and 25.13 us at ss_cold_high_supply, ff_hot_low_supply and

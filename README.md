@@ -16,9 +16,8 @@ carries the SNDR, dynamic-range, calibration and agreement rows on parameters th
 simulations measure at each corner, and the start-up calibration logic (rtl/) has a cocotb
 testbench around the model, an Icarus reset test and an OpenROAD flow. Every row of the
 specification is met at tt, ss_cold and ff_hot; the stretch rows on SNDR (78 dB) and power
-(150 uW) are not. Outside those corners, the range crossings find settling and the integrator's
-offset at code 64 missed at two crossings each, and `signoff/pending` lists them. The datasheet is
-doc/datasheet.rst.
+(150 uW) are not. Outside those corners, `signoff/pending` lists the misses at ff, 85 C and 1.98 V
+with resistors and capacitors high. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 

@@ -291,6 +291,13 @@ The table below lists every finding with its failing case, severity, fix and cov
        tolerances (design notes 1.23).
      - open for the crossings target (its modulator and start-up rows at that crossing are in
        the pending list); met at the sign-off corners
+   * - G14
+     - The settling bench steps 2.25 cycles after clear, while OTA1's output common mode still
+       reads 0.93 V to 0.98 V at the sign-off corners.
+     - moderate
+     - Step after start-up; not done yet.
+     - Clean-clone run of revision 98754ca.
+     - open
 
 3. Recorded runs
 ================
